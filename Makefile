@@ -1,6 +1,7 @@
 IVERILOG ?= iverilog
 TCLSH    ?= tclsh
 SIGNOFF  ?= signoff
+MAGIC    ?= magic
 BUILD    := build
 
 RTL     := rtl/fag9t_standby.sv
@@ -9,7 +10,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all check test clean
 
-all: $(BUILD)/rtl/fag9t_standby.vvp spice/fag9t_array.sp $(BENCHES)
+all: $(BUILD)/rtl/fag9t_standby.vvp spice/fag9t_array.sp $(BENCHES) benches/array_leakage.sp \
+     $(BUILD)/layout/fag9t_array.gds
 
 # ivlng.vpi drives the first top-level module that it finds, so the top is named
 $(BUILD)/rtl/fag9t_standby.vvp: $(RTL)
@@ -19,8 +21,24 @@ $(BUILD)/rtl/fag9t_standby.vvp: $(RTL)
 spice/fag9t_array.sp: spice/gen_array.tcl
 	$(TCLSH) $<
 
-$(BENCHES) &: benches/gen_benches.tcl
+# the write bench lists the row decoder's devices from the netlists
+$(BENCHES) &: benches/gen_benches.tcl spice/fag9t_top.sp spice/fag9t_macro.sp spice/fag9t_rowdec.sp \
+              spice/fag9t_array.sp spice/fag9t_cell.sp
 	$(TCLSH) $<
+
+benches/array_leakage.sp: benches/gen_array_leakage.tcl
+	$(TCLSH) $<
+
+# the array's layout; Magic exits 0 after a script error, so the recipe wants the script's
+# closing message and a new GDS
+.PHONY: layout
+layout: $(BUILD)/layout/fag9t_array.gds
+
+$(BUILD)/layout/fag9t_array.gds: layout/fag9t_array.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc $< < /dev/null > $(@D)/magic.log 2>&1
+	@grep -q '^cell .* array .* um$$' $(@D)/magic.log && test -s $@ || { cat $(@D)/magic.log; exit 1; }
 
 # own tests of the measurement code
 check: all
@@ -32,6 +50,14 @@ test: check
 	    echo "signoff run $$config"; \
 	    $(SIGNOFF) run $$config || exit 1; \
 	done
+
+# LU.b and the wide-line spacing rules on the drawn array, by the project's own script
+.PHONY: rules
+rules:
+	@test -f $(BUILD)/layout/fag9t_array.gds || { \
+	    echo "rules: $(BUILD)/layout/fag9t_array.gds does not exist, build the array layout first" >&2; \
+	    exit 1; }
+	$(TCLSH) rules/layout_rules.tcl $(BUILD)/layout/fag9t_array.gds fag9t_array
 
 clean:
 	rm -rf $(BUILD)/rtl $(BUILD)/tests

@@ -17,7 +17,7 @@ proc edge_time {cycle} {
     return [expr {$first_edge + $cycle * $period}]
 }
 
-proc ns {value} { return [format %.4gn $value] }
+proc ns {value} { return [format %.4fn $value] }
 
 proc nodes {format count} {
     set list {}
@@ -74,8 +74,9 @@ proc top_deck {title cycles sleep_changes} {
 $generated
 .include ../spice/fag9t_top.sp
 
-* supplies
-vdd vdd 0 {vdd}
+* supplies, the macro's through 1 ohm of pad, bond wire and grid
+v_vdd vdd_s 0 {vdd}
+r_vdd vdd_s vdd 1
 vdd_load vdd_load 0 {vdd}
 
 * clock, 100 MHz
@@ -95,10 +96,12 @@ xtop clk en we a0 a1 a2 a3 [join $dins] [join $douts] sleep rst_n ready vdd 0 fa
     return $text
 }
 
-proc cell {row column node} { return "v(xtop.xmacro.xarray.xr${row}c${column}.$node)" }
+# the extracted array is flat, so a node of cell xr6c3 is named xr6c3_q
+proc cell {row column node} { return "v(xtop.xmacro.xarray.xr${row}c${column}_$node)" }
 
-# initial state of every cell and sense latch, for benches that do not write every row
-proc initial_state {words} {
+# initial state of every cell and sense latch, for benches that do not write every row,
+# with DOUT starting at the word dout_word
+proc initial_state {words {dout_word 0}} {
     global rows bits
     set ic {}
     for {set r 0} {$r < $rows} {incr r} {
@@ -109,11 +112,109 @@ proc initial_state {words} {
         }
     }
     for {set c 0} {$c < $bits} {incr c} {
-        lappend ic "v(xtop.xmacro.xsense$c.q)=0" "v(xtop.xmacro.xsense$c.qb)={vdd}"
+        set value [bit $dout_word $c]
+        lappend ic "v(xtop.xmacro.xsense$c.q)=[expr {$value ? {{vdd}} : 0}]"
+        lappend ic "v(xtop.xmacro.xsense$c.qb)=[expr {$value ? 0 : {{vdd}}}]"
     }
     set text ""
     foreach item $ic { append text ".ic $item\n" }
     return $text
+}
+
+# subcircuits of the project's netlists, lower case: name -> {ports body}
+proc read_subckts {files} {
+    set subckts {}
+    foreach file $files {
+        set handle [open $file]
+        set text [string tolower [read $handle]]
+        close $handle
+        regsub -all {\n\+} $text " " text
+        set name ""
+        foreach line [split $text \n] {
+            set words [regexp -all -inline {\S+} $line]
+            if {[lindex $words 0] eq ".subckt"} {
+                set name [lindex $words 1]
+                dict set subckts $name [list [lrange $words 2 end] {}]
+            } elseif {[lindex $words 0] eq ".ends"} {
+                set name ""
+            } elseif {$name ne "" && [string index [lindex $words 0] 0] eq "x"} {
+                lassign [dict get $subckts $name] ports body
+                lappend body $words
+                dict set subckts $name [list $ports $body]
+            }
+        }
+    }
+    return $subckts
+}
+
+# every lv MOS below an instance, as {path {drain gate source bulk}} with bench node names
+proc mos_devices {subckts name path connections} {
+    lassign [dict get $subckts $name] ports body
+    set map {}
+    foreach port $ports node $connections { dict set map $port $node }
+    set devices {}
+    foreach words $body {
+        set nodes {}
+        set model ""
+        foreach word [lrange $words 1 end] {
+            if {[string match *=* $word]} break
+            lappend nodes $model
+            set model $word
+        }
+        set nodes [lrange $nodes 1 end]
+        set resolved {}
+        foreach node $nodes {
+            if {[dict exists $map $node]} {
+                lappend resolved [dict get $map $node]
+            } elseif {$node eq "0"} {
+                lappend resolved 0
+            } else {
+                lappend resolved $path.$node
+            }
+        }
+        set instance $path.[lindex $words 0]
+        if {[dict exists $subckts $model]} {
+            lappend devices {*}[mos_devices $subckts $model $instance $resolved]
+        } elseif {[regexp {^sg13_lv_[np]mos$} $model]} {
+            set flat {}
+            foreach node $resolved {
+                if {[regexp {^(xtop\.xmacro\.xarray)\.(.*)$} $node - array inner]} {
+                    set node $array.[string map {. _} $inner]
+                }
+                lappend flat $node
+            }
+            lappend devices [list $instance $flat]
+        }
+    }
+    return $devices
+}
+
+# the largest voltage between two terminals of any listed device after time after_ns
+proc terminal_voltage {devices figure after_ns} {
+    set pairs {}
+    foreach device $devices {
+        set terminals [lindex $device 1]
+        foreach i {0 0 0 1 1 2} j {1 2 3 2 3 3} {
+            set pair [lsort [list [lindex $terminals $i] [lindex $terminals $j]]]
+            if {[lindex $pair 0] ne [lindex $pair 1]} { dict set pairs $pair [lindex $device 0] }
+        }
+    }
+    set nodes {}
+    set text "let window = time gt [expr {$after_ns * 1e-9}]\nlet $figure = 0\n"
+    dict for {pair device} $pairs {
+        set values {}
+        foreach node $pair {
+            if {$node eq "0"} { lappend values 0 } else { lappend values v($node); dict set nodes v($node) 1 }
+        }
+        append text "let across = vecmax(abs([join $values { - }]) * window)
+if across > $figure
+  let $figure = across
+  set worst_device = $device
+end
+"
+    }
+    append text "echo \"largest $figure across \$worst_device\"\n"
+    return [list [dict keys $nodes] $text]
 }
 
 # count DOUT bits that equal the expected word at the strobe of each read
@@ -179,110 +280,175 @@ run
 "
 write_file pattern.sp $text
 
-# read: a word to row 15 and its inverse to row 0, then row 0 and row 15 read,
-# so that every DOUT bit toggles in the timed read
+# read: the inverse of a word written to row 0 and read back at once, then the word read
+# from row 15, which starts with it. DOUT starts at the word, so every bit toggles twice.
+# A bit still wrong 5 ns after its edge counts as a whole period of access time.
 set word 0x5a3c
 set read_word $word
-set cycles [list [list 1 1 15 $word] [list 1 1 0 [inverse $word]] {1 0 0 0} {1 0 15 0}]
-set timed [edge_time 3]
+set cycles [list [list 1 1 0 [inverse $word]] {1 0 0 0} {1 0 15 0}]
+set read_cycles [list 1 [inverse $word] 2 $word]
+set stop [expr {[edge_time 2] + 6}]
 set text [top_deck "* read: access time and bitline split" $cycles {{0 0}}]
-set rest [lrepeat $rows 0]
+set initial [lrepeat $rows 0]
+lset initial 15 $word
 append text "
-[initial_state $rest]
+[initial_state $initial $word]
 .save v(vdd) v(clk) v(xtop.xmacro.sae) [nodes v(dout%d) $bits] [nodes v(xtop.xmacro.bl%d) $bits] [nodes v(xtop.xmacro.blb%d) $bits]
-.tran 100p [ns [edge_time 4]] uic
+.tran 100p [ns $stop] uic
 .control
 run
 meas tran supply find v(vdd) at=1n
 let half = 0.5 * supply
-meas tran clock_edge when v(clk)=half rise=1 td=[ns [expr {$timed - 1}]]
-meas tran sense_enable when v(xtop.xmacro.sae)=half rise=1 td=[ns [expr {$timed - 0.5}]]
+let access = 0
+let wrong_bits = 0
+let split = supply
 "
-for {set b 0} {$b < $bits} {incr b} {
-    set direction [expr {[bit $word $b] ? "rise" : "fall"}]
-    append text "meas tran dout_edge$b when v(dout$b)=half $direction=1 td=[ns $timed]\n"
-    append text "meas tran bl$b find v(xtop.xmacro.bl$b) at=\$&sense_enable\n"
-    append text "meas tran blb$b find v(xtop.xmacro.blb$b) at=\$&sense_enable\n"
+foreach {cycle expected} $read_cycles {
+    set start [edge_time $cycle]
+    append text "meas tran clock$cycle when v(clk)=half rise=1 td=[ns [expr {$start - 1}]]
+meas tran sense$cycle when v(xtop.xmacro.sae)=half rise=1 td=[ns [expr {$start - 0.5}]]
+"
+    for {set b 0} {$b < $bits} {incr b} {
+        set direction [expr {[bit $expected $b] ? "rise" : "fall"}]
+        set sign [expr {[bit $expected $b] ? "" : "-"}]
+        set test [expr {[bit $expected $b] ? ">" : "<"}]
+        append text "meas tran final$cycle.$b find v(dout$b) at=[ns [expr {$start + 5}]]
+if final$cycle.$b $test half
+  meas tran dout$cycle.$b when v(dout$b)=half $direction=1 td=[ns $start]
+  let access = max(access, dout$cycle.$b - clock$cycle)
+else
+  let wrong_bits = wrong_bits + 1
+  let access = max(access, [expr {$period * 1e-9}])
+end
+meas tran bl$cycle.$b find v(xtop.xmacro.bl$b) at=\$&sense$cycle
+meas tran blb$cycle.$b find v(xtop.xmacro.blb$b) at=\$&sense$cycle
+if ${sign}(bl$cycle.$b - blb$cycle.$b) < split
+  let split = ${sign}(bl$cycle.$b - blb$cycle.$b)
+end
+"
+    }
 }
-append text "let last_edge = dout_edge0\nlet split = abs(bl0 - blb0)\n"
-for {set b 1} {$b < $bits} {incr b} {
-    append text "if dout_edge$b > last_edge\n  let last_edge = dout_edge$b\nend\n"
-    append text "if abs(bl$b - blb$b) < split\n  let split = abs(bl$b - blb$b)\nend\n"
-}
-append text "let access_ns = (last_edge - clock_edge) * 1e9
+append text "let access_ns = access * 1e9
 let split_mv = split * 1e3
-print access_ns split_mv
+print access_ns split_mv wrong_bits
 .endc
 .end
 "
 write_file read.sp $text
 
-# write: one row written with 0 and then with 1 in every cell, from an initial 1
+# write: a row holding a checkerboard takes its inverse, so every cell flips and half of them
+# write 0, between neighbouring rows that hold the same checkerboard. At fast corners the dip of
+# VS alone can flip a cell to 1 before WL rises, which counts as no time after WL. An idle cycle at address 9
+# comes first, so that every address bit flips and both inputs of the old row's select gates fall.
 set row 6
 set write_row $row
-set cycles [list [list 1 1 $row 0x0000] [list 1 1 $row 0xffff]]
-set initial [lrepeat $rows 0x0000]
-lset initial $row 0xffff
-set text [top_deck "* write: time to write 0 and 1 from WL rising" $cycles {{0 0}}]
-set save "v(vdd) v(xtop.xmacro.wl$row)"
-for {set c 0} {$c < $bits} {incr c} { append save " [cell $row $c q] [cell $row $c qb]" }
+set old_word 0x5555
+set new_word [inverse $old_word]
+set cycles [list {0 0 9 0} [list 1 1 $row $new_word]]
+set write_edge [edge_time 1]
+set initial [lrepeat $rows $old_word]
+set neighbours [list [expr {$row - 1}] [expr {$row + 1}]]
+set stop [expr {$write_edge + 6}]
+set subckts [read_subckts [lmap file {fag9t_top fag9t_macro fag9t_rowdec fag9t_array fag9t_cell} {
+    file join $here .. spice $file.sp
+}]]
+set top_nodes {clk en we a0 a1 a2 a3}
+for {set b 0} {$b < $bits} {incr b} { lappend top_nodes din$b }
+for {set b 0} {$b < $bits} {incr b} { lappend top_nodes dout$b }
+lappend top_nodes sleep rst_n ready vdd 0
+set stressed {}
+foreach device [mos_devices $subckts fag9t_top xtop $top_nodes] {
+    set path [lindex $device 0]
+    if {[string match xtop.xmacro.xrowdec.* $path] || [string match xtop.xmacro.xarray.xr${row}c*.xn3 $path]} {
+        lappend stressed $device
+    }
+}
+set write_stressed $stressed
+lassign [terminal_voltage $stressed oxide 1] stressed_nodes oxide_text
+set text [top_deck "* write: a row written with its inverse, time from WL rising, and device voltages" $cycles {{0 0}}]
+set save "v(vdd) v(xtop.xmacro.wl$row) v(xtop.xmacro.wen)"
+foreach r [concat $row $neighbours] {
+    for {set c 0} {$c < $bits} {incr c} { append save " [cell $r $c q] [cell $r $c qb]" }
+}
 append text "
 [initial_state $initial]
-.save $save
-.tran 100p [ns [edge_time 2]] uic
+.save $save [join $stressed_nodes]
+.tran 100p [ns $stop] uic
 .control
 run
 meas tran supply find v(vdd) at=1n
 let low = 0.1 * supply
 let high = 0.9 * supply
 let half = 0.5 * supply
+meas tran wl_rise when v(xtop.xmacro.wl$row)=half rise=1 td=[ns $write_edge]
+meas tran wl_low when v(xtop.xmacro.wl$row)=low fall=1 td=\$&wl_rise
+meas tran wen_fall when v(xtop.xmacro.wen)=half fall=1 td=[ns $write_edge]
 meas tran word_line_peak max v(xtop.xmacro.wl$row)
+let settle = 0
+let wrong_cells = 0
 "
-foreach {cycle value} {0 0 1 1} {
-    set start [ns [edge_time $cycle]]
-    set stop [ns [edge_time [expr {$cycle + 1}]]]
-    append text "meas tran wl_rise$value when v(xtop.xmacro.wl$row)=half rise=1 td=$start\n"
+set at [ns [expr {$stop - 0.05}]]
+for {set c 0} {$c < $bits} {incr c} {
+    set value [bit $new_word $c]
+    set q [cell $row $c q]
+    set qb [cell $row $c qb]
+    append text "meas tran final_q$c find $q at=$at\nmeas tran final_qb$c find $qb at=$at\n"
+    if {$value} {
+        append text "if final_q$c > high and final_qb$c < low
+  meas tran q$c when $q=high rise=last from=[ns $write_edge] to=$at
+  meas tran qb$c when $qb=low fall=last from=[ns $write_edge] to=$at
+"
+    } else {
+        append text "if final_q$c < low and final_qb$c > high
+  meas tran q$c when $q=low fall=last from=[ns $write_edge] to=$at
+  meas tran qb$c when $qb=high rise=last from=[ns $write_edge] to=$at
+"
+    }
+    append text "  let settle = max(settle, max(q$c, qb$c) - wl_rise)
+else
+  let wrong_cells = wrong_cells + 1
+  let settle = max(settle, [expr {$stop - 0.05}]e-9 - wl_rise)
+end
+"
+}
+append text "let window = time gt [expr {$write_edge * 1e-9}]\nlet bump = 0\n"
+foreach r $neighbours {
     for {set c 0} {$c < $bits} {incr c} {
-        if {$value} {
-            append text "meas tran q${value}_$c when [cell $row $c q]=high rise=last from=$start to=$stop\n"
-            append text "meas tran qb${value}_$c when [cell $row $c qb]=low fall=last from=$start to=$stop\n"
+        set q [cell $r $c q]
+        set qb [cell $r $c qb]
+        if {[bit $old_word $c]} {
+            append text "let bump = max(bump, max(vecmax((supply - $q) * window), vecmax($qb * window)))\n"
         } else {
-            append text "meas tran q${value}_$c when [cell $row $c q]=low fall=last from=$start to=$stop\n"
-            append text "meas tran qb${value}_$c when [cell $row $c qb]=high rise=last from=$start to=$stop\n"
+            append text "let bump = max(bump, max(vecmax($q * window), vecmax((supply - $qb) * window)))\n"
         }
     }
 }
-append text "let settle = 0\n"
-foreach value {0 1} {
-    for {set c 0} {$c < $bits} {incr c} {
-        foreach node {q qb} {
-            append text "if ${node}${value}_$c - wl_rise$value > settle\n  let settle = ${node}${value}_$c - wl_rise$value\nend\n"
-        }
-    }
-}
-append text "let write_ns = settle * 1e9
+append text "$oxide_text
+let write_ns = settle * 1e9
+let neighbour_bump_pct = 100 * bump / supply
+let release_margin_ns = (wen_fall - wl_low) * 1e9
 let wl_peak_v = word_line_peak
-print write_ns wl_peak_v
+let oxide_v = oxide
+print write_ns wrong_cells neighbour_bump_pct release_margin_ns wl_peak_v oxide_v
 .endc
 .end
 "
 write_file write.sp $text
 
-# wake: two words written, a read presented together with SLEEP, a write attempted in
-# standby, SLEEP lowered just after a rising edge, and the other word read first after wake
+# wake: a read presented together with SLEEP, writes attempted in standby, SLEEP lowered just
+# after a rising edge, and another word read first after wake-up
 set word 0x5a3c
 set wake_word $word
-set sleep_rise [expr {[edge_time 2] - $setup}]
-set sleep_fall [expr {[edge_time 9] + 0.2}]
-set cycles [list [list 1 1 3 $word] [list 1 1 12 [inverse $word]] {1 0 12 0}]
-for {set c 3} {$c < 9} {incr c} { lappend cycles {1 1 3 0x0000} }
+set sleep_rise [expr {[edge_time 0] - $setup}]
+set sleep_fall [expr {[edge_time 5] + 0.2}]
+set cycles [list {1 0 12 0}]
+for {set c 1} {$c < 5} {incr c} { lappend cycles {1 1 3 0x0000} }
 lappend cycles {0 0 3 0} {1 0 3 0}
 set initial {}
 for {set r 0} {$r < $rows} {incr r} { lappend initial [expr {($r * 0x1111) ^ 0x0f0f}] }
-set expected $initial
-lset expected 3 $word
-lset expected 12 [inverse $word]
-set wake_expected $expected
+lset initial 3 $word
+lset initial 12 [inverse $word]
+set wake_expected $initial
 set text [top_deck "* wake: first read after standby, and retention of every cell" $cycles \
     [list {0 0} [list $sleep_rise 1] [list $sleep_fall 1] [list $sleep_fall 0]]]
 set save "v(vdd) v(sleep)"
@@ -290,9 +456,9 @@ for {set b 0} {$b < $bits} {incr b} { append save " v(dout$b)" }
 for {set r 0} {$r < $rows} {incr r} {
     for {set c 0} {$c < $bits} {incr c} { append save " [cell $r $c q] [cell $r $c qb]" }
 }
-set end [edge_time 11]
+set end [edge_time 7]
 append text "
-[initial_state $initial]
+[initial_state $initial $word]
 .save $save
 .tran 100p [ns $end] uic
 .control
@@ -302,7 +468,7 @@ let half = 0.5 * supply
 meas tran sleep_edge when v(sleep)=half fall=1
 let sleep_read_bits = 0
 "
-set strobe_time [ns [expr {[edge_time 2] + $strobe}]]
+set strobe_time [ns [expr {[edge_time 0] + $strobe}]]
 for {set b 0} {$b < $bits} {incr b} {
     append text "meas tran r$b find v(dout$b) at=$strobe_time\n"
     set test [expr {[bit [inverse $word] $b] ? ">" : "<"}]
@@ -310,7 +476,7 @@ for {set b 0} {$b < $bits} {incr b} {
 }
 for {set b 0} {$b < $bits} {incr b} {
     set direction [expr {[bit $word $b] ? "rise" : "fall"}]
-    append text "meas tran dout_edge$b when v(dout$b)=half $direction=1 td=[ns [edge_time 10]]\n"
+    append text "meas tran dout_edge$b when v(dout$b)=half $direction=1 td=[ns [edge_time 6]]\n"
 }
 append text "let last_edge = dout_edge0\n"
 for {set b 1} {$b < $bits} {incr b} {
@@ -321,7 +487,7 @@ set at [ns [expr {$end - 0.1}]]
 for {set r 0} {$r < $rows} {incr r} {
     for {set c 0} {$c < $bits} {incr c} {
         append text "meas tran q${r}_$c find [cell $r $c q] at=$at\nmeas tran qb${r}_$c find [cell $r $c qb] at=$at\n"
-        if {[bit [lindex $expected $r] $c]} {
+        if {[bit [lindex $initial $r] $c]} {
             append text "if q${r}_$c < half or qb${r}_$c > half\n"
         } else {
             append text "if q${r}_$c > half or qb${r}_$c < half\n"
@@ -348,12 +514,12 @@ for {set r 0} {$r < $rows} {incr r} { lappend initial [expr {$r & 1 ? 0x5555 : 0
 set text [top_deck "* power: average supply power, reads and writes alternating at 100 MHz" $cycles {{0 0}}]
 append text "
 [initial_state $initial]
-.save v(vdd) i(vdd)
+.save v(vdd_s) i(v_vdd)
 .tran 100p [ns [edge_time 10]] uic
 .control
 run
-meas tran supply find v(vdd) at=[ns [edge_time 9]]
-meas tran supply_current avg i(vdd) from=[ns [edge_time 1]] to=[ns [edge_time 9]]
+meas tran supply find v(vdd_s) at=[ns [edge_time 9]]
+meas tran supply_current avg i(v_vdd) from=[ns [edge_time 1]] to=[ns [edge_time 9]]
 let power_uw = -supply_current * supply * 1e6
 print power_uw
 .endc
@@ -368,7 +534,6 @@ foreach name {BL BLB} { for {set c 0} {$c < $bits} {incr c} { lappend ports [str
 foreach name {WL RL VS VR} { for {set r 0} {$r < $rows} {incr r} { lappend ports [string tolower $name]$r } }
 set text "* leakage: array standby current with the drivers and precharge held
 $generated
-.include ../spice/wires/fag9t_array_wires.sp
 
 vdd vdd 0 {vdd}
 v_array_ground array_ground 0 0
@@ -384,7 +549,6 @@ for {set c 0} {$c < $bits} {incr c} { lappend data wd$c; append text "r_wd$c wd$
 append text "
 xrowdec ra0 ra1 ra2 ra3 rden vsen wlen kicken [join [lrange $ports 32 end]] vdd 0 fag9t_rowdec
 xarray [join $ports] vdd array_ground fag9t_array
-xwires [join $ports] 0 fag9t_array_wires
 xcolio [join [lrange $ports 0 31]] [join $data] pchoff wen vdd 0 fag9t_colio
 "
 set initial {}
@@ -392,7 +556,7 @@ for {set r 0} {$r < $rows} {incr r} { lappend initial [expr {$r & 1 ? 0x5555 : 0
 for {set r 0} {$r < $rows} {incr r} {
     for {set c 0} {$c < $bits} {incr c} {
         set value [bit [lindex $initial $r] $c]
-        append text ".ic v(xarray.xr${r}c${c}.q)=[expr {$value ? {{vdd}} : 0}] v(xarray.xr${r}c${c}.qb)=[expr {$value ? 0 : {{vdd}}}]\n"
+        append text ".ic v(xarray.xr${r}c${c}_q)=[expr {$value ? {{vdd}} : 0}] v(xarray.xr${r}c${c}_qb)=[expr {$value ? 0 : {{vdd}}}]\n"
     }
 }
 append text "

@@ -8,7 +8,9 @@ XP1 Q QB VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
 XP2 QB Q VS VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
 * minimum width, so P1 wins while QB rests near |Vtp| in the dip (write of 1)
 XN1 Q QB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XN2 QB Q VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
+* twice N1, so that QB falls fast once N3 lifts Q past Vtn. The kick couples into QB through
+* the drawn word line and slowed the write of 1 at ss, -40 C by 0.6 ns with N2 at 0.3 um
+XN2 QB Q VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
 
 * write access
 * wide and boosted above VDD, because at VDD it lifts Q only to about 0.3 V against N1 at ss, -40 C

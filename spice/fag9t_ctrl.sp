@@ -52,16 +52,21 @@ xrdenb RDEN RDENI VDD VSS sg13g2_buf_2
 xsae SAEI READ D3 D5B VDD VSS sg13g2_and3_1
 xsaeb SAE SAEI VDD VSS sg13g2_buf_4
 
-* write: VS low from D1 to D5, WL from D2 to D6, WL lifted from D3 to D6, BL driven until D7
-* the lift waits a whole stage for WL to settle and lasts two stages before VS returns
-xvsen VSENI WRITE D1 D5B VSHB VDD VSS sg13g2_and4_1
-xvsenb VSEN VSENI VDD VSS sg13g2_buf_2
-xwlen WLENI WRITE D2 D6B VDD VSS sg13g2_and3_1
+* write: VS low from D1 to D5, WL lifted from D3 to D6, WL from D2 to D7, BL driven until the
+* access flag clears at D8
+* the lift waits a whole stage for WL to settle and lasts two stages before VS returns. It ends
+* a stage before WL falls, because a word line let go under a lifted rail leaves the rail's
+* charge to fewer loads and pushed it 90 mV higher at ff, 85 C.
+xvsen VSENI WRITE D1 D5B VSHB VDD VSS sg13g2_and4_2
+* VSEN drives the wide stacks of 16 row drivers
+xvsenb VSEN VSENI VDD VSS sg13g2_buf_8
+xwlen WLENI WRITE D2 D7B VDD VSS sg13g2_and3_1
 xwlenb WLEN WLENI VDD VSS sg13g2_buf_2
 xkick KICKENI WRITE D3 D6B VDD VSS sg13g2_and3_1
 xkickb KICKEN KICKENI VDD VSS sg13g2_buf_1
-xwen WENI WRITE D7B VDD VSS sg13g2_and2_1
-xwenb WEN WENI VDD VSS sg13g2_buf_2
+* the driver lets go only with the access flag, a stage after WLEN falls, because WL takes
+* most of a stage to fall at ss, -40 C and a bitline released early could rewrite the row
+xwenb WEN WRITE VDD VSS sg13g2_buf_2
 
 * precharge off for the whole access, on again once START clears
 xpch PCHOFFI START PHB VDD VSS sg13g2_and2_1

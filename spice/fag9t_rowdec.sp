@@ -49,6 +49,9 @@ XP1 YB A VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
 XP2 YB B VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
 XN1 YB A M VSS sg13_lv_nmos w=0.40u l=0.13u ng=1
 XN2 M B VSS VSS sg13_lv_nmos w=0.40u l=0.13u ng=1
+* when both inputs fall together the channel charge pulled M 0.5 V below VSS, and YB at VDD
+* then put 1.8 V across XN1, so a gate capacitor of ten times the node's own holds M
+XCM VSS M VSS VSS sg13_lv_nmos w=1.00u l=1.00u ng=1
 * drives four row selects
 XP3 Y YB VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1
 XN3 Y YB VSS VSS sg13_lv_nmos w=0.50u l=0.13u ng=1
@@ -61,6 +64,8 @@ XPS1 SELB PL VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
 XPS2 SELB PH VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
 XNS1 SELB PL MS VSS sg13_lv_nmos w=0.40u l=0.13u ng=1
 XNS2 MS PH VSS VSS sg13_lv_nmos w=0.40u l=0.13u ng=1
+* holds MS near VSS when PL and PH fall together, as in the predecoder
+XCS VSS MS VSS VSS sg13_lv_nmos w=1.00u l=1.00u ng=1
 XPS3 SEL SELB VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=1
 XNS3 SEL SELB VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
 
@@ -68,17 +73,23 @@ XNS3 SEL SELB VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
 * the gate stage sits on VWL as well, so an unselected driver sees no gate-source voltage while the rail is lifted
 XPW1 WLB SEL VWL VWL sg13_lv_pmos w=0.30u l=0.13u ng=1
 XPW2 WLB WLEN VWL VWL sg13_lv_pmos w=0.30u l=0.13u ng=1
-XNW1 WLB SEL MW VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
-XNW2 MW WLEN VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
-* 16 write gates of 1 um and the row wire
+* the enable sits on top of the stack, so in an unselected row the inner node rests near
+* WLEN - Vtn, not at a ground that WLEN falling would pull below VSS under a boosted WLB
+XNW1 WLB WLEN MW VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
+XNW2 MW SEL VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
+* SEL of an unselected row can pulse high while the address changes, and its fall pulled the
+* floating MW 0.29 V below VSS at tt, 1.32 V, so MW, MR and MV carry gate capacitors like MS
+XCW VSS MW VSS VSS sg13_lv_nmos w=1.00u l=1.00u ng=1
+* 16 write gates of 1.5 um and the row wire
 XPW3 WL WLB VWL VWL sg13_lv_pmos w=2.00u l=0.13u ng=1
 XNW3 WL WLB VSS VSS sg13_lv_nmos w=1.00u l=0.13u ng=1
 
 * read line and read foot
 XPR1 RDB SEL VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
 XPR2 RDB RDEN VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
-XNR1 RDB SEL MR VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
-XNR2 MR RDEN VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
+XNR1 RDB RDEN MR VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
+XNR2 MR SEL VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
+XCR VSS MR VSS VSS sg13_lv_nmos w=1.00u l=1.00u ng=1
 * 32 read gates of 0.3 um and the row wire
 XPR3 RL RDB VDD VDD sg13_lv_pmos w=1.50u l=0.13u ng=1
 XNR3 RL RDB VSS VSS sg13_lv_nmos w=0.75u l=0.13u ng=1
@@ -89,15 +100,17 @@ XPR5 VR RDD VDD VDD sg13_lv_pmos w=2.00u l=0.13u ng=1
 XNR5 VR RDD VSS VSS sg13_lv_nmos w=4.00u l=0.13u ng=1
 
 * write source of P2
-XPV1 VSB SEL VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
-XPV2 VSB VSEN VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
-XNV1 VSB SEL MV VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
-XNV2 MV VSEN VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
-XPV3 VSD VSB VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1
-XNV3 VSD VSB VSS VSS sg13_lv_nmos w=0.50u l=0.13u ng=1
-* drains QB of 16 cells through P2 and restores them with WL still high
-XPV4 VS VSD VDD VDD sg13_lv_pmos w=3.00u l=0.13u ng=1
-XNV4 VS VSD VSS VSS sg13_lv_nmos w=2.00u l=0.13u ng=1
+* the return of VS ends the write of 0, so each stage drives about four times its own gate
+XPV1 VSB SEL VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=1
+XPV2 VSB VSEN VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=1
+XNV1 VSB VSEN MV VSS sg13_lv_nmos w=1.20u l=0.13u ng=1
+XNV2 MV SEL VSS VSS sg13_lv_nmos w=1.20u l=0.13u ng=1
+XCV VSS MV VSS VSS sg13_lv_nmos w=1.00u l=1.00u ng=1
+XPV3 VSD VSB VDD VDD sg13_lv_pmos w=2.00u l=0.13u ng=1
+XNV3 VSD VSB VSS VSS sg13_lv_nmos w=1.50u l=0.13u ng=1
+* drains QB of 16 cells through P2 and lifts the QB of every cell writing 0 once WL is high
+XPV4 VS VSD VDD VDD sg13_lv_pmos w=6.00u l=0.13u ng=1
+XNV4 VS VSD VSS VSS sg13_lv_nmos w=3.00u l=0.13u ng=1
 .ends fag9t_rowdec_row
 
 .subckt fag9t_rowdec_boost KICKEN VWL VDD VSS
@@ -114,10 +127,11 @@ XPK4 KICK KC VDD VDD sg13_lv_pmos w=2.00u l=0.13u ng=1
 XNK4 KICK KC VSS VSS sg13_lv_nmos w=1.00u l=0.13u ng=1
 
 * rail switch, n-well on the rail
-XPSW VWL SWG VDD VWL sg13_lv_pmos w=4.00u l=0.13u ng=1
+XPSW VWL SWG VDD VWL sg13_lv_pmos w=8.00u l=0.13u ng=1
 * clamp at about VDD + |Vtp| for the fast corners at 1.32 V
-XPCL VDD VDD VWL VWL sg13_lv_pmos w=1.00u l=0.13u ng=1
+* 1 um let the rail spike 86 mV above the word line at the kick at ff, 85 C
+XPCL VDD VDD VWL VWL sg13_lv_pmos w=2.00u l=0.13u ng=1
 * boost capacitor, about 0.2 of the rail load: WL reaches 1.3 V at 1.08 V and stays under
 * the 1.6 V gate limit at 1.32 V, -40 C
-XCB VWL KICK cap_cmim w=3.9u l=3.9u
+XCB VWL KICK cap_cmim w=4.8u l=4.8u
 .ends fag9t_rowdec_boost

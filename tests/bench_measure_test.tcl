@@ -145,75 +145,115 @@ expect pattern_errors $figures correct_bits 509 0.1
 set figures [run_bench pattern_clean $bench_text(pattern.sp) [stand_in [pattern_douts {}] {}]]
 expect pattern_clean $figures correct_bits 512 0.1
 
-# read: DOUT edges spread over 0.75 ns in either order, so the last is 1.75 ns after the
-# clock edge; splits of 300 mV but one of 150 mV, on BL or on BLB, first or last
-proc read_case {name order narrow stuck} {
-    global bits bench_text read_word
-    set word $read_word
-    set edge [edge_time 3]
-    set sense [expr {$edge + 1.2}]
+# read: DOUT edges of each read spread over 0.75 ns in either order, the last 1.75 ns after
+# its clock edge in one read and 1.9 ns in the other; splits of 300 mV but one of 150 mV
+proc read_case {name order worst_read narrow_read narrow_bit stuck {wrong_bit -1}} {
+    global bits bench_text read_word read_cycles
     set douts {}
-    set inner [list sae [wave 0 [list [list [expr {[edge_time 2] + 1.2}] 1.2] \
-        [list [expr {[edge_time 2] + 2.5}] 0] [list [expr {$sense - 0.025}] 1.2] [list [expr {$edge + 2.5}] 0]]]]
+    set sae {}
+    foreach {cycle expected} $read_cycles {
+        lappend sae [list [expr {[edge_time $cycle] + 1.2 - 0.025}] 1.2] [list [expr {[edge_time $cycle] + 2.5}] 0]
+    }
+    set inner [list sae [wave 0 $sae]]
     for {set b 0} {$b < $bits} {incr b} {
-        set step [expr {$order eq "rising" ? $b : $bits - 1 - $b}]
-        set time [expr {$edge + 1.0 + 0.05 * $step - 0.025}]
-        set value [bit $word $b]
-        if {$b == $stuck} { set time [expr {$edge + 20}] }
-        lappend douts [wave [level [expr {!$value}]] [list [list $time [level $value]]]]
-        set split [expr {$b == $narrow ? 0.15 : 0.3}]
-        set low [expr {1.2 - $split}]
-        set fall [list [list [expr {$edge + 0.8}] $low] [list [expr {$edge + 3}] 1.2]]
-        if {$value} {
-            lappend inner blb$b [wave 1.2 $fall] bl$b 1.2
-        } else {
-            lappend inner bl$b [wave 1.2 $fall] blb$b 1.2
+        set changes {}
+        set bl {}
+        set blb {}
+        foreach {cycle expected} $read_cycles {
+            set clock [edge_time $cycle]
+            set step [expr {$order eq "rising" ? $b : $bits - 1 - $b}]
+            set last [expr {$cycle == $worst_read ? 1.75 : 1.5}]
+            set time [expr {$clock + $last - 0.75 + 0.05 * $step - 0.025}]
+            if {$b == $stuck && $cycle == $worst_read} { set time [expr {$clock + 20}] }
+            lappend changes [list $time [level [bit $expected $b]]]
+            set split [expr {$b == $narrow_bit && $cycle == $narrow_read ? 0.15 : 0.3}]
+            set falling [expr {[bit $expected $b] ? "blb" : "bl"}]
+            if {$b == $wrong_bit && $cycle == $narrow_read} {
+                set split 0.1
+                set falling [expr {$falling eq "bl" ? "blb" : "bl"}]
+            }
+            foreach line {bl blb} {
+                set level [expr {$line eq $falling ? 1.2 - $split : 1.2}]
+                lappend $line [list [expr {$clock + 0.8}] $level] [list [expr {$clock + 3}] 1.2]
+            }
         }
+        lappend douts [wave [level [bit $read_word $b]] $changes]
+        lappend inner bl$b [wave 1.2 $bl] blb$b [wave 1.2 $blb]
     }
     return [run_bench $name $bench_text(read.sp) [stand_in $douts $inner]]
 }
-set figures [read_case read_rising rising 3 -1]
+lassign $read_cycles first - second
+set figures [read_case read_rising rising $first $first 3 -1]
 expect read_rising $figures access_ns 1.75 0.02
 expect read_rising $figures split_mv 150 2
-set figures [read_case read_falling falling 12 -1]
+set figures [read_case read_falling falling $second $second 12 -1]
 expect read_falling $figures access_ns 1.75 0.02
 expect read_falling $figures split_mv 150 2
-set figures [read_case read_stuck rising 3 5]
-expect_void read_stuck $figures
+set figures [read_case read_wrong_way rising $first $second 3 -1 5]
+expect read_wrong_way $figures split_mv -100 2
+set figures [read_case read_stuck rising $second $first 3 5]
+expect read_stuck $figures access_ns 10 0.01
+expect read_stuck $figures wrong_bits 1 0.1
+expect read_rising [read_case read_rising rising $first $first 3 -1] wrong_bits 0 0.1
 
-# write: settle times after WL at 50%, worst in the write of 0 in one case and in the write of
-# 1 in the other, and a cell that never flips
-proc write_case {name worst_value worst_cell worst_settle stuck} {
-    global bits bench_text write_row
+# write: every cell of the row settles some time after WL at 50%, the worst in the write of 0
+# in one case and of 1 in the other; a cell that never flips; bumps on the neighbouring rows;
+# WEN falling after or before WL is low; one device pair driven above the rest
+proc write_case {name worst_value worst_settle stuck bumps release planted} {
+    global bits bench_text write_row old_word new_word neighbours stressed_nodes write_edge
     set inner {}
-    set wl_changes {}
-    foreach {cycle value} {0 0 1 1} {
-        set start [expr {[edge_time $cycle] + 1.5}]
-        lappend wl_changes [list $start 1.45] [list [expr {$start + 2.0}] 0]
-        set half_time [expr {$start + 0.05 * 0.6 / 1.45}]
+    foreach node $stressed_nodes {
+        if {[regexp {^v\(xtop\.xmacro\.(.*)\)$} $node - path]} { dict set inner $path "dc 0" }
+    }
+    set rise [expr {$write_edge + 1.5}]
+    set fall [expr {$rise + 2.0}]
+    dict set inner wl$write_row [wave 0 [list [list $rise 1.45] [list $fall 0]]]
+    dict set inner wen [wave 0 [list [list $write_edge 1.2] [list [expr {$fall + $release}] 0]]]
+    set half_time [expr {$rise + 0.05 * 0.6 / 1.45}]
+    for {set c 0} {$c < $bits} {incr c} {
+        set value [bit $new_word $c]
+        set settle [expr {$value ? 0.4 : 0.6}]
+        if {$value == $worst_value && $c == 8 + $value} { set settle $worst_settle }
+        set time [expr {$half_time + $settle - 0.045}]
+        if {$c == $stuck} { set time [expr {[edge_time 3]}] }
+        if {$value && $c == 1} { set time [expr {$rise - 0.5}] }
+        dict set inner xarray.xr${write_row}c${c}_q [wave [level [expr {!$value}]] [list [list $time [level $value]]]]
+        dict set inner xarray.xr${write_row}c${c}_qb [wave [level $value] [list [list $time [level [expr {!$value}]]]]]
+    }
+    foreach r $neighbours {
         for {set c 0} {$c < $bits} {incr c} {
-            set settle [expr {$value ? 0.4 : 0.6}]
-            if {$value == $worst_value && $c == $worst_cell} { set settle $worst_settle }
-            set time [expr {$half_time + $settle - 0.045}]
-            if {$c == $stuck && $value == 1} { set time [expr {[edge_time 3]}] }
-            lappend q($c) [list $time [level $value]]
-            lappend qb($c) [list $time [level [expr {!$value}]]]
+            set value [bit $old_word $c]
+            dict set inner xarray.xr${r}c${c}_q "dc [level $value]"
+            dict set inner xarray.xr${r}c${c}_qb "dc [level [expr {!$value}]]"
         }
     }
-    lappend inner wl$write_row [wave 0 $wl_changes]
-    for {set c 0} {$c < $bits} {incr c} {
-        lappend inner xarray.xr${write_row}c$c.q [wave 1.2 $q($c)] xarray.xr${write_row}c$c.qb [wave 0 $qb($c)]
+    foreach {path from to} $bumps {
+        dict set inner $path [wave $from [list [list [expr {$rise + 1}] $to] [list [expr {$rise + 1.5}] $from]]]
     }
-    set douts [lrepeat $bits 0]
-    return [run_bench $name $bench_text(write.sp) [stand_in $douts $inner]]
+    dict set inner xrowdec.xr9.mw [wave 0 {{0.3 3.0} {0.6 0}}]
+    foreach {path peak} $planted {
+        dict set inner $path [wave 0 [list [list [expr {$rise + 0.5}] $peak] [list [expr {$rise + 1}] 0]]]
+    }
+    return [run_bench $name $bench_text(write.sp) [stand_in [lrepeat $bits "dc 0"] $inner]]
 }
-set figures [write_case write_zero_worst 0 9 1.3 -1]
+set bumps_row_before {xarray.xr5c2_q 1.2 1.05 xarray.xr7c8_qb 0 0.06}
+set bumps_row_after {xarray.xr5c2_q 1.2 1.14 xarray.xr7c8_qb 0 0.15}
+set figures [write_case write_zero_worst 0 1.3 -1 $bumps_row_before 0.3 {xrowdec.xr3.wlb 1.62 xrowdec.vwl 1.5}]
 expect write_zero_worst $figures write_ns 1.3 0.01
+expect write_zero_worst $figures wrong_cells 0 0.1
+expect write_zero_worst $figures neighbour_bump_pct 12.5 0.1
+expect write_zero_worst $figures release_margin_ns 0.279 0.005
 expect write_zero_worst $figures wl_peak_v 1.45 0.005
-set figures [write_case write_one_worst 1 2 1.1 -1]
+expect write_zero_worst $figures oxide_v 1.62 0.005
+set figures [write_case write_one_worst 1 1.1 -1 $bumps_row_after -0.2 {xrowdec.xr3.wlb 1.5 xrowdec.vwl 1.58}]
 expect write_one_worst $figures write_ns 1.1 0.01
-set figures [write_case write_stuck 1 2 1.1 4]
-expect_void write_stuck $figures
+expect write_one_worst $figures neighbour_bump_pct 12.5 0.1
+expect write_one_worst $figures release_margin_ns -0.221 0.005
+expect write_one_worst $figures oxide_v 1.58 0.005
+set figures [write_case write_stuck 1 1.1 4 {} 0.3 {}]
+expect write_stuck $figures wrong_cells 1 0.1
+expect write_stuck $figures write_ns [expr {6 - 0.05 - 1.5 - 0.05 * 0.6 / 1.45}] 0.01
+expect write_stuck $figures oxide_v 1.45 0.005
 
 # wake: DOUT moves from the inverse to the word, the last bit 13.05 ns after SLEEP falls at 50%, one bit of
 # the read presented with SLEEP wrong, and two cells changed in standby
@@ -226,8 +266,8 @@ proc wake_case {name planted} {
     for {set b 0} {$b < $bits} {incr b} {
         set early [bit $inverse_word $b]
         if {$b == 6} { set early [expr {!$early}] }
-        set changes [list [list [expr {[edge_time 2] + 2.0}] [level $early]]]
-        if {$b == 6} { lappend changes [list [expr {[edge_time 3] + 2.0}] [level [bit $inverse_word $b]]] }
+        set changes [list [list [expr {[edge_time 0] + 2.0}] [level $early]]]
+        if {$b == 6} { lappend changes [list [expr {[edge_time 1] + 2.0}] [level [bit $inverse_word $b]]] }
         lappend changes [list [expr {$sleep_half + 13.0 - 0.1 + 0.01 * $b - 0.025}] [level [bit $word $b]]]
         lappend douts [wave [level [expr {![bit $inverse_word $b]}]] $changes]
     }
@@ -239,7 +279,7 @@ proc wake_case {name planted} {
             set qb [level [expr {!$value}]]
             if {[dict exists $planted "$r $c q"]} { set q [level [expr {!$value}]] }
             if {[dict exists $planted "$r $c qb"]} { set qb [level $value] }
-            lappend inner xarray.xr${r}c$c.q "dc $q" xarray.xr${r}c$c.qb "dc $qb"
+            lappend inner xarray.xr${r}c${c}_q "dc $q" xarray.xr${r}c${c}_qb "dc $qb"
         }
     }
     return [run_bench $name $bench_text(wake.sp) [stand_in $douts $inner]]
@@ -269,7 +309,7 @@ expect_void power_cut_short [power_case power_cut_short 50n]
 proc leakage_case {name ground} {
     global bench_text work
     set text ""
-    foreach {cell count} {fag9t_rowdec 74 fag9t_colio 52 fag9t_array 98 fag9t_array_wires 97} {
+    foreach {cell count} {fag9t_rowdec 74 fag9t_colio 52 fag9t_array 98} {
         set ports {}
         for {set i 0} {$i < $count} {incr i} { lappend ports p$i }
         append text ".subckt $cell [join $ports]\n"
@@ -279,7 +319,7 @@ proc leakage_case {name ground} {
     }
     set deck $bench_text(leakage.sp)
     regsub -all -line {^xbuf_.*$} $deck "" deck
-    regsub -all -line {^(\.include ).*$} $deck "\\1$name.top.sp" deck
+    regsub {\n} $deck "\n.include $name.top.sp\n" deck
     return [run_bench $name $deck $text]
 }
 expect leakage_path [leakage_case leakage_path 1] array_leakage_ua 0.5 0.005
