@@ -43,6 +43,7 @@ $(BUILD)/layout/fag9t_array.gds: layout/fag9t_array.tcl
 # own tests of the measurement code
 check: all
 	$(TCLSH) tests/run_tests.tcl
+	$(MAKE) rules
 
 # the sign-off of every configuration
 test: check

@@ -180,3 +180,233 @@ Whole benches at tt with these settings, each a single ``signoff sim`` run on a 
 A top-level cycle therefore costs 30 to 50 s of CPU. A whole sign-off run (six pattern runs, 63
 write runs, ten read runs, five wake runs, 200 offset runs and the rest) costs several CPU
 hours, far above the 130 CPU minutes that the plan set. This stays open in the pending list.
+
+Sense-amplifier kickback
+------------------------
+
+A review of the simulated macro (design review, W1) found a systematic offset toward reading 1.
+BL carried about 38 fF and BLB about 16 fF, since the write access devices and the write driver
+sit on BL alone. The input pair draws the same kickback charge from both floating lines when SAE
+fires, so the lighter BLB dropped 367 mV and BL 182 mV at ss_cold. One column read a 0 only when
+BL was at least 126 mV (ss_cold) or 154 mV (tt) below BLB. The offset bench of that time drove
+the inputs from ideal sources through 2 kOhm into 30 fF a line, saw 2 to 3 mV and missed it.
+
+Fix. Each sense amplifier carries an NMOS gate of 1.65/1.0 um on BLB, about 21 fF in inversion,
+which balances the lines. The offset bench now loads the amplifier with one column as in the
+array: 16 cells, the column I/O with its precharge and write driver, the extracted wire load of
+the drawn array (BL 10.3 fF, BLB 9.9 fF), lines precharged and then floating, and the split made
+by the selected cell's read current, a 0 or a 1 in turn. The search bisects the width of the RL
+pulse and prints the signed split at which DOUT flips (offset_mv).
+
+With 40 mismatch samples (``signoff sim signoff/sram.toml sa_offset --corner CORNER``, netlists
+of this commit) the signed offset spans -16.5 to 19.5 mV at tt, -17.0 to 15.1 mV at ss_cold and
+-16.4 to 24.7 mV at ff_hot, with sigma 8.6, 7.5 and 9.6 mV. The own row sa_offset_magnitude
+(at most 60 mV in every sample) and the locked sigma row are met at these corners.
+
+The first version of the column bench sampled every 20 ps to 2.6 ns and cost 16 s of CPU a
+sample, 54 CPU minutes for the 200 samples of a sign-off. A maximum step of 44 ps (tstep 100 ps,
+ngspice limits the step to a fiftieth of the run) and a stop at 2.2 ns, still 0.8 ns after the
+slowest decision at ss_cold, cost 7.8 s and moved the offset of a test sample by 0.1 mV and
+its decision time by 5 ps.
+
+The review of the changes (design review, A3 and A4) points out that the balance is gate
+capacitance while the load it matches is junction capacitance, so the two drift apart by up to
+3.7 fF over corners and voltage, about 7 to 10 mV of systematic offset, and that the gate draws
+about 8 nA a column in standby at ff, 85 C. A balance from dummy drain junctions is not built.
+
+Terminal voltages of the row decoder at 1.32 V
+----------------------------------------------
+
+The kit's lv MOS cards set every terminal-pair limit (VGS, VGD, VGB, VDS, VDB, VSB) to 1.6 V.
+The review (design review, W2) found at ss_cold and 1.32 V, with WL at 1.59 V, 1.645 V on XPK2
+and 1.643 V on XNK2, 1.621 V on XPK3 and XNK3, and 1.683 V from drain to source of XNW1 in every
+unselected row. The own row word_line_oxide now takes the largest voltage between any two
+terminals of every device of the row decoder and the boost, and of N3 of the written row, over
+the write at 1.32 V, and holds it to 1.56 V.
+
+Cause. Each row gate was a two-input NAND with the row select on top and the enable (WLEN, RDEN,
+VSEN) at the bottom. When the enable fell, the channel charge of the lower device pulled the
+floating inner node below VSS (MW to -0.22 V), while the output above sat on the boosted rail.
+The same happened in the predecoder and row-select NANDs when both inputs fell together, by up
+to 0.5 V (1.75 to 1.81 V across the top device), and at tt and 1.32 V a select glitch of an
+unselected row pulled MR 0.29 V below VSS (1.608 V).
+
+Fix, in three steps, each run with ``signoff sim signoff/sram.toml write --corner CORNER --at
+vdd=1.32 --samples 0``:
+
+1. Enable on top and row select at the bottom of the WL, RL and V_S gates, so the inner node of
+   an unselected row rests near the enable minus a threshold. This removed the XNW1 case but left
+   1.63 V on the V_S stack and 1.68 V on the WL stack.
+2. An NMOS gate of 1.0/1.0 um on every inner stack node, about ten times the node's own
+   capacitance. The largest voltage dropped to the boost's own devices.
+3. The clamp widened from 1 um to 2 um, because at ff, 85 C the rail spiked 86 mV above the word
+   line at the kick, and the boost capacitor and switch sized against the extracted word line
+   (next section).
+
+With the extracted array the largest voltage at 1.32 V is 1.549 V at ss_cold (XNK2), 1.514 V at
+fs_cold, 1.521 V at ff_hot and 1.517 V at sf_hot (nominal, this commit's netlists). The row's
+corners include tt and sf_hot, since the select glitch that gave 1.608 V was seen at tt.
+
+Write of 0 after the review
+---------------------------
+
+The review (design review, W3) set a target of 1.6 ns for the slowest of 20 mismatch samples at
+each write corner, against the 2.0 ns limit, before the array was drawn. It is not met. Each
+attempt below was run with ``signoff sim signoff/sram.toml write --corner ss_cold --samples 0``
+on the schematic of its time unless noted:
+
+1. A larger V_S driver (last stage 6.0/3.0 um, each stage about four times its load). The
+   nominal write at ss_cold went from 1.74 to 1.655 ns. Kept.
+2. A faster WL path (larger WL gate stage). The word line rose sooner but the kick then landed on
+   a rail that was still being charged, and the write slowed. Reverted.
+3. A shorter stage from D2 to D3, to kick sooner. The kick landed on a sagging rail, WL peaked
+   at 1.17 V and the write took 1.97 ns. Reverted.
+
+The extracted array then added about 24 fF of wire to each word line. WL peaked at 1.12 V at
+ss_cold and 8 cells of the written row failed to write 1. The rail switch went from 4 to 8 um
+and the boost capacitor from 3.9 to 4.8 um square, which gave 1.227 V and 2.006 ns. A probe of
+one cell showed that the 0.3 fF from the drawn word line to QB lifts QB at the kick and delays
+the write of 1 by about 0.8 ns, so N2 was widened from 0.30 to 0.60 um, which pulls QB down once
+Q passes a threshold. The nominal write at ss_cold is now 1.757 ns with WL at 1.247 V, 1.776 ns
+at sf_hot, 1.419 ns at fs_cold and 1.177 ns at ff_hot. The 20-sample figures are those of the
+CI run named in the README.
+
+Write driver release
+--------------------
+
+WL fell 854 ps after D6 at ss_cold and WEN released BL 136 ps before WL was below 10% of VDD
+(design review, W4). The first fix moved WEN to the end of the access flag at D8, which gave a
+margin of 0.98 ns at ss_cold. WL now spans D2 to D7, to give the write of 0 one stage more with
+the word line high, and WEN is a buffered copy of the registered write that falls when the access
+flag clears at D8. The own row write_release takes the time from WL at 10% of VDD to WEN at 50%
+and must be positive. It was 0.354 ns at ff_hot, the fastest corner (nominal, this commit).
+
+Monitored effects
+-----------------
+
+The review (design review, W7) also found these effects, none of which fails a row:
+
+- The read row's high QB dips 64 mV at ss_cold and 85 mV at tt by coupling from V_R as it falls.
+- V_R sits 55 mV above ground while SAE fires, from the read current of 16 columns.
+- BLB floats through a write and droops from 1.36 to 1.17 V at ff_hot.
+- When PCHOFF rises, the lines start a read 24 mV apart.
+
+VDD of the top-level testbenches is now fed through 1 ohm, as an estimate of pad, bond wire and
+grid, so that the supply bounce of an access shows in every figure. Each bench prints the supply
+at 1 ns.
+
+Simulator settings
+------------------
+
+A profile of the read bench (design review of the CI cost) found that ngspice 45 defaults to the
+SPARSE solver, and that the d_cosim controller, an XSPICE device, makes ngspice cut trtol from 7
+to 1 for the whole circuit, which doubles the time points. KLU gives the same figures 1.36 times
+faster, and ``set xtrtol=N`` sets trtol back.
+
+With the extracted array, trtol 7 is not robust. The read bench at tt, -40 C stopped at 17.01 ns,
+just after SAE fired, with "Timestep too small", with KLU and with SPARSE alike, and the pattern
+at tt stopped the same way at 11.2 ns. The settings tried on the read bench at tt, -40 C (``signoff
+sim`` on scratch copies of signoff/sram.toml that differ in [spice] alone, one run each):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Options
+     - CPU (s)
+     - access_ns
+     - split_mv
+   * - reltol 1e-3, SPARSE or KLU, trtol 7
+     - failed
+     -
+     -
+   * - reltol 1e-3, KLU, trtol 1
+     - not timed
+     - 2.2011
+     - 505.84
+   * - reltol 1e-3, KLU, trtol 4
+     - not timed
+     - 2.2352
+     - 505.45
+   * - reltol 1e-3, KLU, trtol 5
+     - 164
+     - 2.2482
+     - 511.89
+   * - reltol 1e-3, KLU, gear, trtol 7
+     - 196
+     - 2.2114
+     - 491.18
+   * - reference: reltol 1e-4, KLU, trtol 1
+     - about 540
+     - 2.1938
+     - 504.02
+
+signoff/sram.toml uses reltol 1e-3, KLU and trtol 5. A longer maximum step (a print step of 1 ns
+instead of 100 ps) changed neither the CPU time nor the figures beyond 26 ps, because the local
+truncation error and not the step limit sets the step.
+
+The CI settings against the reference on the read and write benches at tt and ss_cold, nominal
+models, extracted array (``signoff sim CONFIG read --corner C`` and ``signoff sim CONFIG write
+--corner C --samples 0``, the two configurations differing in [spice] alone):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner
+     - Figure
+     - CI
+     - Reference
+     - Difference
+     - Margin of the reference
+   * - read, tt, -40 C
+     - access_ns, split_mv
+     - 2.2482, 511.89
+     - 2.1938, 504.02
+     - +0.054, +7.9
+     - 2.81, 384
+   * - read, tt, 85 C
+     - access_ns, split_mv
+     - 2.6941, 713.10
+     - 2.6571, 721.83
+     - +0.037, -8.7
+     - 2.34, 602
+   * - read, ss_cold, -40 C
+     - access_ns, split_mv
+     - 3.3053, 340.18
+     - 3.2547, 337.19
+     - +0.051, +3.0
+     - 1.75, 217
+   * - read, ss_cold, 85 C
+     - access_ns, split_mv
+     - 3.9111, 552.96
+     - 3.8461, 554.63
+     - +0.065, -1.7
+     - 1.15, 435
+   * - write, tt
+     - write_ns, neighbour_bump_pct, release_margin_ns
+     - 1.3934, 3.74, 0.414
+     - 1.3426, 4.44, 0.394
+     - +0.051, -0.70, +0.020
+     - 0.66, 5.6, 0.39
+   * - write, tt, 1.32 V
+     - oxide_v
+     - 1.5241
+     - 1.5290
+     - -0.0049
+     - 0.031
+   * - write, ss_cold
+     - write_ns, neighbour_bump_pct, release_margin_ns
+     - 1.7150, 3.82, 0.470
+     - 1.6934, 3.86, 0.462
+     - +0.022, -0.04, +0.008
+     - 0.31, 6.1, 0.46
+   * - write, ss_cold, 1.32 V
+     - oxide_v
+     - 1.5423
+     - 1.5404
+     - +0.0019
+     - 0.020
+
+Every cell was written in all of these runs. The largest differences against their margins are
+the oxide voltage at tt (5 mV of 31 mV, the CI settings reading low) and the write time at tt
+(51 ps of 0.66 ns, reading high). A read run costs about 165 s of CPU with the CI settings and
+about 600 s with the reference, a write run about 125 s against about 330 s.

@@ -166,3 +166,162 @@ Verification cases
      - The read before standby returns the inverse of the word read after it, DOUT is timed
        from its edges, and every one of the 256 cells is compared with its expected value.
      - wake bench (wake_ns, own row wake_retention on lost_bits)
+
+Findings on the simulated macro
+-------------------------------
+
+The read and write benches were run at tt, ss_cold and ff_hot, and the write bench at ss_cold
+with 1.32 V, on nominal models with every node saved, and the waveforms were read against the
+sequence of the plan. W8 was found later, while the benches were reworked.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - Kickback offset toward reading 1. BL carried about 38 fF and BLB about 16 fF, because
+       the write access devices and the write driver sit on BL alone. When SAE fired, the
+       floating high line dropped 367 mV on BLB but 182 mV on BL (ss_cold), and one column read
+       a 0 only when BL was at least 126 mV (ss_cold) or 154 mV (tt) below BLB. The offset bench
+       of that time drove the inputs from ideal sources through 2 kOhm and saw 2 to 3 mV.
+     - serious
+     - A gate capacitor of about 21 fF on BLB in each sense amplifier balances the lines. The
+       offset bench now loads the amplifier with one column of 16 cells, the column I/O and
+       the extracted wire load, precharged and then floating, and makes the split with the
+       cell's read current in both directions.
+     - sa_offset bench, 40 samples at every corner; own row sa_offset_magnitude (at most 60 mV);
+       the locked row sa_offset_sigma
+   * - W2
+     - At ss_cold and 1.32 V, with WL at 1.59 V, XPK2 and XNK2 saw 1.645 V, XPK3 and XNK3
+       1.621 V, and XNW1 of every unselected row 1.683 V from drain to source, because its
+       stack node was pulled to -0.22 V when WLEN fell.
+     - serious
+     - Enable on top and row select at the bottom of every row stack, gate capacitors on the
+       stack nodes, and the boost sized against the extracted word line (design notes, word
+       line oxide).
+     - own row word_line_oxide: every terminal pair of every row-decoder and boost device and
+       of N3 of the written row, at 1.32 V, at most 1.56 V, at ss_cold, fs_cold and ff_hot
+   * - W3
+     - The write of 0 waited for V_S: 1.895 ns at sf_hot in CI against 2.0 ns, 1.78 ns at
+       ss_cold without mismatch. QB was undriven while V_S was low, and V_S took 240 ps from
+       50% to 90% on its return.
+     - serious
+     - Larger V_S driver, N2 0.60 um, larger boost switch and capacitor for the extracted word
+       line. The target of 1.6 ns for the slowest of 20 samples is not met (design notes,
+       write of 0 after the review).
+     - locked row write_time, 20 samples at ss_cold, fs_cold and sf_hot
+   * - W4
+     - WL fell 854 ps after D6 at ss_cold, and WEN released BL 136 ps before WL was below 10%
+       of VDD.
+     - minor
+     - WL ends at D7, and WEN is released when the access flag clears at D8.
+     - own row write_release (release_margin_ns at least 0), write bench at every corner
+   * - W5
+     - The write bench measured the last crossing of each storage node only, with no check of
+       the final value and none of other rows.
+     - serious (bench)
+     - The bench counts the written row's cells that end wrong and prints the largest bump on
+       the storage nodes of the two neighbouring rows.
+     - own rows write_wrong_cells (0) and write_neighbour_bump (under 10% of VDD)
+   * - W6
+     - The read bench took abs() of the split and measured the second read only.
+     - minor (bench)
+     - The split is signed in the expected direction and both reads are measured; a wrong bit
+       counts as a 10 ns access.
+     - read bench, rows read_access and bitline_split
+   * - W7
+     - Monitored, not failing: the read row's high QB dips 64 mV (ss_cold) and 85 mV (tt) by
+       coupling from V_R, V_R sits 55 mV above ground during SAE, BLB floats through a write and
+       droops from 1.36 to 1.17 V at ff_hot, and PCHOFF leaves the lines 24 mV apart at the
+       start of a read. The benches fed VDD from an ideal source.
+     - minor
+     - Recorded in the design notes. VDD of the top-level benches is fed through 1 ohm.
+     - read, write, wake and pattern benches (supply figure printed)
+   * - W8
+     - The generated benches wrote times with four significant digits, so an edge after 100 ns
+       moved by up to 50 ps and a measurement window could open after the event it wanted.
+     - minor (bench)
+     - Times are written in ns with four decimals.
+     - tests/bench_measure_test.tcl
+
+Findings on the changes after the review of the simulated macro
+---------------------------------------------------------------
+
+The changes made for W1 to W4 and for the drawn array (a wider N2, the balance capacitor on BLB,
+the swapped row stacks with their gate capacitors, the larger boost, WL to D7 and WEN to D8) were
+reviewed by a reader who had no part in them and got only the specification and a list of the
+changes. The reader worked each case with a hand estimate or a small ngspice probe of its own on
+the kit's models. The list did not say that V_S feeds P2 alone, so A1 and A2 were worked both
+with the pull-ups at VDD and with the pull-up source lowered.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - With the pull-ups at VDD, the write of 1 at ss, -40 C, 1.08 V needs WL at about 1.35 V,
+       which the same capacitive divider turns into 1.65 V at 1.32 V; the clamp passes 1 uA
+       only from 1.59 V (ff, 85 C) to 1.83 V (ss, -40 C), so the 1.56 V limit rests on the
+       divider alone.
+     - serious
+     - None needed in this design: V_S feeds P2 alone and dips from D1 to D5, which is what
+       the reader's second probe found to write the 1 in 1.6 ns at 1.28 V. The design writes
+       at ss_cold with WL at 1.247 V and holds 1.549 V at ss, -40 C, 1.32 V with the
+       capacitors at their worst-speed corner (cap wcs). The case the reader asked for with an all-ones word is not run; the
+       written word is 0xaaaa over 0x5555.
+     - rows write_time and word_line_oxide (every corner at 1.32 V); crossings in the design
+       notes; the all-ones word is listed in signoff/pending
+   * - A2
+     - N2 is off once Q falls, so a wider N2 cannot speed the write of 0 (probe: 0.15 to
+       0.17 ns with the pull-ups at VDD).
+     - serious until shown
+     - Agreed. N2 was widened for the write of 1, whose QB the drawn word line lifts at the
+       kick (design notes, write of 0 after the review); the list of changes gave the wrong
+       reason. The write of 0 rests on the V_S driver.
+     - row write_time, 20 samples at ss_cold, fs_cold and sf_hot
+   * - A3
+     - The balance is gate capacitance and the load it matches is junction capacitance; their
+       difference runs from -3.7 fF (ff, -40 C, 1.32 V) to +1.3 fF (ss, 85 C), about 7 to
+       10 mV of systematic offset.
+     - minor
+     - Not changed. The column bench measures the offset with the real column at every corner,
+       and at the crossings ff at 1.32 V and -40 C and ss at 1.08 V and 85 C.
+     - own row sa_offset_magnitude; crossings table in the design notes
+   * - A4
+     - The balance gate leaks about 8 nA a column at ff, 85 C, 1.32 V, and the wider N2 adds
+       67 nA for a checkerboard and 134 nA for all zeros.
+     - minor
+     - Not changed. The array's standby leakage is already a missed stretch row.
+     - stretch row standby_leakage; leakage with all-zero data is not run
+   * - A5
+     - The stack capacitors slow a gate whose bottom input arrives last by 25 to 35 ps, about
+       70 ps over predecoder and row select, taken from the margin between SEL and D1.
+     - minor
+     - Not changed. A wrong row selected at D1 would fail the pattern's read-back of
+       neighbouring rows.
+     - pattern bench at every corner; the SEL to D1 margin is not printed
+   * - A6
+     - Precharge returns one tap after WL falls (about 0.29 ns at ff, -40 C, 1.32 V), and WEN
+       and precharge change on the same D8 event, so the write driver and precharge can
+       overlap for the buffer delay.
+     - minor
+     - Not changed. release_margin_ns prints the margin from WL low to WEN; the overlap of
+       the write driver and precharge is not measured.
+     - own row write_release at every corner; crossing ff at 1.32 V, -40 C
+   * - A7
+     - If the extraction lumps coupling to ground, bitline crosstalk (about 8 mV) and the kick
+       of the written word line into neighbouring rows are hidden.
+     - minor
+     - Checked: the extracted array keeps coupling capacitance (9,294 of its 9,903 capacitors
+       lie between two signal nets). A read with the worst neighbour pattern is not run.
+     - write bench (neighbour_bump_pct on rows 5 and 7); read bench with coupling kept

@@ -8,6 +8,13 @@
 XN1 XL BL TAIL VSS sg13_lv_nmos w=3.3u l=0.3u ng=1
 XN2 XR BLB TAIL VSS sg13_lv_nmos w=3.3u l=0.3u ng=1
 
+* line balance
+* the write access devices and the write driver sit on BL alone and leave BLB about 21 fF
+* lighter. The input pair pulls the same kickback charge from both lines when the tail
+* fires, so unequal lines move apart by it, 150 mV toward reading 1 at tt. This gate in
+* inversion adds about 21 fF to BLB and must follow any change of the load on BL
+XCBAL VSS BLB VSS VSS sg13_lv_nmos w=1.65u l=1.0u ng=1
+
 * tail
 * a wider tail raises the input overdrive and with it the offset, a narrower one slows ss_cold
 XN0 TAIL SAE VSS VSS sg13_lv_nmos w=3.0u l=0.13u ng=1

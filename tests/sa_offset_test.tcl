@@ -7,6 +7,9 @@ set kit [file join $::env(PDK_ROOT) ihp-sg13g2]
 
 # planted shifts must land within 1 mV, while a factor of 2 or a swapped sign misses by 10 mV or more
 set tolerance 1.0
+# a planted lag of 0.3 ns must reappear within 20 ps on its own edge
+set lag 0.3
+set lag_tolerance 0.02
 
 file delete -force $work
 file mkdir $work
@@ -35,7 +38,7 @@ proc write_deck {name source params} {
     puts $out ".lib [file join $kit libs.tech ngspice models cornerMOSlv.lib] mos_tt"
     puts $out ".include [file join $kit libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]"
     puts $out ".temp 27"
-    puts $out ".option method=gear reltol=1e-4"
+    puts $out ".option reltol=1e-3 klu"
     foreach line [lrange $lines 1 end] {
         if {[regexp -nocase {^\.include\s+(\S+)} $line -> path] && [file pathtype $path] eq "relative"} {
             set line ".include [file normalize [file join [file dirname $source] $path]]"
@@ -46,7 +49,7 @@ proc write_deck {name source params} {
     return $deck
 }
 
-# returns {ok offset_mv} or {failed ""}
+# returns {ok figures} with figures as a dict by name, or {failed message} with the search's error
 proc run_case {name source params} {
     global work
     set deck [write_deck $name $source $params]
@@ -59,10 +62,18 @@ proc run_case {name source params} {
     set handle [open $log]
     set text [read $handle]
     close $handle
-    if {!$failed && [regexp {offset_mv = (\S+)} $text -> offset]} {
-        return [list ok $offset]
+    set figures {}
+    foreach name {offset_mv offset_magnitude_mv decision_ns decision_fall_ns decision_rise_ns} {
+        if {[regexp -line "^$name = (\\S+)\$" $text -> value] && [string is double -strict $value]} {
+            dict set figures $name $value
+        }
     }
-    return [list failed ""]
+    if {!$failed && [dict size $figures] == 5} {
+        return [list ok $figures]
+    }
+    set message ""
+    regexp -line {^error: .*$} $text message
+    return [list failed $message]
 }
 
 set failures 0
@@ -76,38 +87,68 @@ proc report {name pass detail} {
     }
 }
 
-set planted [file join $cases sa_offset_planted.sp]
-
-# symmetric amplifier without mismatch
-lassign [run_case planted_zero $planted {plant 0}] status base
-if {$status ne "ok"} {
-    report planted_zero 0 "no offset printed"
-    set base 0.0
-} else {
-    report planted_zero [expr {abs($base) <= $tolerance}] "offset $base mV, expected 0"
+proc near {value expected tolerance} {
+    return [expr {abs($value - $expected) <= $tolerance}]
 }
 
-# +20 mV on BL moves the flip to -20 mV, and the reverse
-foreach {name plant} {planted_plus 0.02 planted_minus -0.02} {
-    lassign [run_case $name $planted [list plant $plant]] status offset
-    set expected [expr {-1000.0 * $plant}]
+set planted [file join $cases sa_offset_planted.sp]
+set straight [list reach 0.35n shape 0 lag ${lag}n]
+
+# the amplifier as it is, for the base of the shifts and edges below
+lassign [run_case planted_zero $planted [concat {plant 0} $straight]] status base
+if {$status ne "ok"} {
+    report planted_zero 0 "no figures printed"
+    exit 1
+}
+set base_offset [dict get $base offset_mv]
+set base_fall [dict get $base decision_fall_ns]
+set base_rise [dict get $base decision_rise_ns]
+report planted_zero [expr {[near [dict get $base offset_magnitude_mv] [expr {abs($base_offset)}] 0.001]
+        && [near [dict get $base decision_ns] [expr {max($base_fall, $base_rise)}] 0.001]}] \
+    "offset $base_offset mV, fall $base_fall ns, rise $base_rise ns"
+
+# +20 mV on BL moves the flip to -20 mV with DOUT rising late, the reverse with it falling late,
+# so each edge in turn is the slower one
+foreach {name plant shape late} {planted_plus 0.02 1 rise planted_minus -0.02 2 fall} {
+    lassign [run_case $name $planted [list plant $plant reach 0.35n shape $shape lag ${lag}n]] status figures
     if {$status ne "ok"} {
-        report $name 0 "no offset printed"
+        report $name 0 "no figures printed"
         continue
     }
-    set shift [expr {$offset - $base}]
-    report $name [expr {abs($shift - $expected) <= $tolerance}] \
-        "shift [format %.3f $shift] mV, expected [format %.1f $expected] mV"
+    set offset [dict get $figures offset_mv]
+    set shift [expr {$offset - $base_offset}]
+    set expected [expr {-1000.0 * $plant}]
+    report ${name}_shift [expr {[near $shift $expected $tolerance]
+            && [near [dict get $figures offset_magnitude_mv] [expr {abs($offset)}] 0.001]}] \
+        "shift [format %.3f $shift] mV, expected [format %.1f $expected] mV, magnitude [dict get $figures offset_magnitude_mv] mV"
+
+    set fall [dict get $figures decision_fall_ns]
+    set rise [dict get $figures decision_rise_ns]
+    if {$late eq "rise"} {
+        set expected_fall $base_fall
+        set expected_rise [expr {$base_rise + $lag}]
+    } else {
+        set expected_fall [expr {$base_fall + $lag}]
+        set expected_rise $base_rise
+    }
+    report ${name}_decision [expr {[near $fall $expected_fall $lag_tolerance]
+            && [near $rise $expected_rise $lag_tolerance]
+            && [near [dict get $figures decision_ns] [expr {[set base_$late] + $lag}] $lag_tolerance]}] \
+        "fall $fall ns, rise $rise ns, decision [dict get $figures decision_ns] ns, $late expected late by $lag ns"
 }
 
-# no flip within the search range
-lassign [run_case planted_beyond_range $planted {plant 0.1}] status offset
-report planted_beyond_range [expr {$status eq "failed"}] \
-    [expr {$status eq "failed" ? "failed as it must" : "printed offset $offset mV"}]
-
-# sense enable never rises
-lassign [run_case no_sae [file join $cases sa_offset_no_sae.sp] {}] status offset
-report no_sae [expr {$status eq "failed"}] \
-    [expr {$status eq "failed" ? "failed as it must" : "printed offset $offset mV"}]
+# cases that must fail, each with its own message: a flip beyond a short range, SAE never rising,
+# DOUT never moving
+foreach {name source params expected} [list \
+        planted_beyond_range $planted [list plant 0.2 reach 0.1n shape 0 lag ${lag}n] "no 0 at the low end" \
+        no_sae [file join $cases sa_offset_no_sae.sp] {} "SAE never rises" \
+        stuck_dout $planted [list plant 0 reach 0.35n shape 3 lag ${lag}n] "DOUT has no edge"] {
+    lassign [run_case $name $source $params] status result
+    if {$status eq "ok"} {
+        report $name 0 "printed offset [dict get $result offset_mv] mV"
+    } else {
+        report $name [expr {[string first $expected $result] >= 0}] "failed with '$result'"
+    }
+}
 
 exit [expr {$failures > 0}]

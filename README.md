@@ -9,8 +9,10 @@ disturb it. An access starts at the rising clock edge and is timed by an eight-s
 chain. A falling-edge standby controller holds every V_S and V_R line and the precharge at VDD
 in standby.
 
-The whole macro exists as first-cut transistor netlists. The array is not drawn yet, and the
-model, the controller's flow and the datasheet are not written yet (see signoff/pending).
+The macro exists as transistor netlists of its blocks, and the 16 x 16 array is drawn in Magic,
+checked by the kit's DRC and LVS, and extracted with its wiring and coupling capacitance. Every
+testbench of the macro simulates the extracted array with the schematic periphery. The model,
+the controller's flow and the datasheet are not written yet (see signoff/pending).
 
 ## Block diagram
 
@@ -94,18 +96,38 @@ The project needs these tools, as installed on the machine it was built on:
   figure against the specification. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF
   OPEN means that everything that failed is listed in signoff/pending.
 - ngspice 45 with the d_cosim library for Icarus (ivlng), Icarus Verilog 13, Tcl 8.6 and make.
+- Magic 8.3 to draw the array, Netgen and KLayout for signoff's LVS and DRC, and a Python with
+  KLayout's module (`$PYTHON_EXE`) for the rule script's tests and the layout figure.
 - The ihp-sg13g2 kit under `$PDK_ROOT`.
+
+## Layout
+
+![The drawn array, whole and one cell](doc/fag9t_array.png)
+
+layout/fag9t_array.tcl draws the cell once in Magic and tiles it 16 x 16, mirrored in both
+directions, with a strap of substrate and well ties above and below the array (every N+ area
+lies within 17.3 um of a tie, against the 20 um of LU.b). The row lines (WL, RL, V_R and V_S)
+run on Metal3, the bitlines, VDD and VSS on Metal2. The figure is rendered from the built GDS by
+doc/plot_layout.py.
 
 ## Use
 
-On a fresh machine with the tools above, this builds the controller, the generated netlist and
-testbenches, and runs the pattern at the typical corner:
+On a fresh machine with the tools above, this builds the controller, the generated netlists,
+testbenches and the array's layout, and writes and reads back two words at the typical corner
+at both ends of the temperature range, in about five minutes:
 
 ```
-make && signoff sim signoff/sram.toml pattern --corner tt --samples 0
+make && signoff sim signoff/sram.toml read --corner tt
 ```
 
-This runs the own tests and then `signoff run` on every configuration in signoff/:
+The whole checkerboard pattern at the typical corner takes about half an hour:
+
+```
+signoff sim signoff/sram.toml pattern --corner tt --samples 0
+```
+
+This runs the own tests, the own layout-rule script on the drawn array, and then `signoff run`
+on every configuration in signoff/:
 
 ```
 make test
@@ -117,12 +139,14 @@ make test
 
 | Path | Contents |
 |---|---|
-| spice/ | one hand-written subcircuit per block, the array generator and its output, wire-load estimates in spice/wires/ |
+| spice/ | one hand-written subcircuit per block, the array generator and its output |
+| layout/ | the Magic script that draws the array |
+| rules/ | the own script that measures LU.b and the wide-line spacing rules on a GDS |
 | rtl/ | the standby controller |
 | benches/ | testbenches, the generator of the top-level ones, the offset search |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | known-answer tests of the measurements, with their decks in tests/cases/ |
-| doc/ | design review and design notes |
+| tests/ | known-answer tests of the measurements and of the rule script, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| doc/ | design review, design notes, the layout figure and its script |
 
 ## CI time
 
