@@ -46,10 +46,13 @@ check: all
 	$(MAKE) rules
 
 # the sign-off of every configuration
+# each configuration's wall time, and the CPU time of its processes (the second line of times)
 test: check
 	@for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
-	    $(SIGNOFF) run $$config || exit 1; \
+	    start=$$(date +%s); \
+	    ( $(SIGNOFF) run $$config; status=$$?; echo "cpu of signoff run $$config (user, system):"; times; exit $$status ) || exit 1; \
+	    echo "wall of signoff run $$config: $$(( $$(date +%s) - start )) s"; \
 	done
 
 # LU.b and the wide-line spacing rules on the drawn array, by the project's own script

@@ -348,7 +348,8 @@ set cycles [list {0 0 9 0} [list 1 1 $row $new_word]]
 set write_edge [edge_time 1]
 set initial [lrepeat $rows $old_word]
 set neighbours [list [expr {$row - 1}] [expr {$row + 1}]]
-set stop [expr {$write_edge + 6}]
+# WEN falls 7.0 ns after the edge at ss, 85 C, 1.08 V, the slowest crossing
+set stop [expr {$write_edge + 8}]
 set subckts [read_subckts [lmap file {fag9t_top fag9t_macro fag9t_rowdec fag9t_array fag9t_cell} {
     file join $here .. spice $file.sp
 }]]

@@ -410,3 +410,175 @@ Every cell was written in all of these runs. The largest differences against the
 the oxide voltage at tt (5 mV of 31 mV, the CI settings reading low) and the write time at tt
 (51 ps of 0.66 ns, reading high). A read run costs about 165 s of CPU with the CI settings and
 about 600 s with the reference, a write run about 125 s against about 330 s.
+
+Corners at their crossings
+--------------------------
+
+The five corners of the sign-off pair each process with one end of the supply and of the
+temperature range. The read, write and offset benches were run once more, outside CI, at the
+other crossings that the specification's ranges allow, and with the kit's resistor and capacitor
+corners opposite to those of the transistors. Nominal models, extracted array, the netlists of
+this commit, with a scratch copy of signoff/sram.toml that adds two corners (ss_cold_rc_best: ss,
+1.08 V, -40 C with res, cap and hbt at bcs; ff_hot_rc_worst: ff, 1.32 V, 85 C with them at wcs)::
+
+    signoff sim build/me/cross.toml BENCH --corner CORNER [--at ...] --samples 0 -j 1
+
+The write bench also runs at 1.32 V at each of these for the oxide row. The read bench runs at
+both temperatures unless --at fixes one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing (corner, --at)
+     - read access_ns, split_mv
+     - write_ns, WL peak (V)
+     - oxide_v at 1.32 V
+     - offset_mv
+   * - ss, 1.08 V, 85 C (ss_cold, temp=85)
+     - 3.911, 553.0
+     - 2.174, 1.249 (miss)
+     - 1.532
+     - -5.09
+   * - ff, 1.08 V, 85 C (ff_hot, vdd=1.08)
+     - 2.688, 597.0
+     - 1.488, 1.188
+     - (1.241 at 1.08 V)
+     - 0.43
+   * - ff, 1.08 V, -40 C (ff_hot, vdd=1.08)
+     - 2.277, 409.4
+     -
+     -
+     -
+   * - ss, 1.32 V, -40 C (ss_cold, vdd=1.32)
+     - 2.253, 625.7
+     - 1.230, 1.518
+     - 1.542
+     - -1.34
+   * - ss, 1.32 V, 85 C (ss_cold, vdd=1.32)
+     - 2.770, 850.1
+     -
+     -
+     -
+   * - ff, 1.32 V, -40 C (ff_hot, temp=-40)
+     - 1.631, 635.0
+     - 0.888, 1.424
+     - 1.510
+     - 4.39
+   * - sf, 1.08 V, -40 C (sf_hot, temp=-40)
+     - 2.745, 359.4
+     - 1.423, 1.243
+     - 1.522
+     - -1.90
+   * - fs, 1.08 V, 85 C (fs_cold, temp=85)
+     - 3.261, 632.3
+     - 1.799, 1.206
+     - 1.515
+     - -0.64
+   * - ss_cold_rc_best, -40 C and 85 C
+     - 3.307, 340.3 and 3.908, 553.1
+     - 1.739, 1.193
+     - 1.518
+     - -3.30
+   * - ff_hot_rc_worst, -40 C and 85 C
+     - 1.632, 634.8 and 2.040, 818.5
+     - 1.162, 1.492
+     - 1.5605 (miss)
+     - 2.39
+
+Every cell was written and read at every crossing, every neighbour bump stayed between 3.5% and
+4.5% of VDD, and release_margin_ns stayed between 0.29 ns (ff, 1.32 V, -40 C) and 0.66 ns.
+
+Two crossings miss a row:
+
+- At ss, 1.08 V, 85 C the write took 2.174 ns against 2.0 ns. The write of 0 (QB of column 0 at
+  90%) came 2.17 ns after WL rose, the write of 1 0.84 ns after it. The write of 0 waits for V_S
+  to return at D5, and the timer's long-channel stages are slowest at this crossing, so D5 comes
+  later after WL than at ss_cold. The first run of the bench ended 6 ns after the clock edge,
+  before WEN fell (7.0 ns after the edge), and measured nothing, so the write bench now runs
+  8 ns past the edge; the figure above is from that deck. The case is kept as the own row
+  write_time_slow_hot and stands in signoff/pending.
+- At ff, 1.32 V, 85 C with the capacitors at wcs, the largest terminal voltage was 1.5605 V on
+  XPK2 (rail at 1.514 V, its gate KB 87 mV below ground at the kick), 0.5 mV over the row's
+  1.56 V and 40 mV under the kit's limit. This is the reader's case A1 of the design review.
+  Two mends were tried on that run's deck. A stronger KB inverter (0.6/0.3 um) gave 1.5548 V,
+  and 100 um2 of MOS decoupling on the macro's VDD gave 1.5369 V but would draw about 0.5 uA of
+  gate current in standby at ff, 85 C. A boost capacitor of 4.75 um square instead of 4.8 um
+  gave 1.5570 V there, but it lowers the boost by about 2%, and the write of 1 at ss_cold with
+  mismatch already fails with 4.8 um (write of 1 with mismatch, below). The capacitor stays at
+  4.8 um and the case stands in signoff/pending.
+
+Cost of a sign-off
+------------------
+
+The whole of CI must take at most 45 minutes of wall time on 8 cores and 240 CPU minutes. The CI
+run of commit 182a33f took 6,269 s on 8 cores and about 8.8 CPU hours. Three attempts were made:
+
+1. Solver. KLU instead of SPARSE, 1.36 times faster with the same figures, and reltol 1e-3.
+2. Time step. trtol 5 instead of the 1 that the XSPICE controller forces: the read bench at tt,
+   -40 C took 164 s instead of about 300 s. trtol 7 is faster still but stopped two benches with
+   "Timestep too small" once the array was extracted (simulator settings, above).
+3. Benches. The write bench writes one row once, after one idle cycle, on a checkerboard, so
+   that every mismatch sample writes both values, and ends once WEN has fallen. The wake bench
+   starts from its stored words as initial conditions. The offset bench stops at 2.2 ns with a
+   44 ps step (sense-amplifier kickback, above). The extracted array, the column bench of the
+   offset and the own rows of the review added runs at the same time.
+
+With these, one run of each bench costs (``signoff sim`` at tt, CI settings, extracted array, on
+a machine running 6 to 8 other simulations):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs in a whole sign-off
+     - CPU of one run (min)
+   * - pattern (64 cycles)
+     - 6
+     - about 45
+   * - read (one temperature)
+     - 10
+     - 2.7
+   * - write (one sample)
+     - 67
+     - 2.1
+   * - wake
+     - 5
+     - about 3.8
+   * - sa_offset (one sample)
+     - 200
+     - 0.13
+
+The pattern alone, which the specification asks for at every corner and at 1.0 V, costs about
+4.5 CPU hours, and one top-level cycle of the extracted macro still costs about 40 s of CPU.
+The 240 CPU minutes are therefore missed, and ci_cpu_budget stays in signoff/pending with the
+figures of the CI run named in the README.
+
+Write of 1 with mismatch at ss_cold
+-----------------------------------
+
+The first 20-sample write at ss_cold on the extracted array (``signoff sim signoff/sram.toml
+write --corner ss_cold``, netlists of this commit) misses the write row: 13 samples take 1.70 to
+2.00 ns, four take 2.38 to 2.76 ns, and in three (samples 5, 15 and 17) one cell of the row
+writing 1 is still 0 when WEN falls. sf_hot (1.759 to 1.836 ns) and fs_cold (1.374 to 1.445 ns)
+pass. The word line peaks at 1.22 to 1.24 V in these samples. The write of 0 is not the slow one
+here, since at ss_cold every slow sample is a column that writes 1.
+
+This is the case A1 of the design review. The reader found with a probe of one cell that the
+write of 1 at ss, -40 C, 1.08 V wants WL at about 1.28 to 1.35 V, while a boost that follows VDD
+and reaches that at 1.08 V puts about 1.6 V on the boost devices at 1.32 V. The extracted word
+line carries about 24 fF of wire, and the 0.3 fF from the drawn word line to QB lifts QB at the
+kick, so the boost fell from the schematic's 1.31 V to about 1.25 V.
+
+Attempts, each rerun from the deck of the failing samples with one change:
+
+1. The V_S dip one half stage longer (the stage from D4 to D5 at full length), so that a slow
+   write of 1 has longer before V_S returns. Sample 5 still failed, sample 15 wrote in 2.62 ns
+   and sample 13 in 2.21 ns, and the nominal write of 0 slowed from 1.715 to 1.923 ns. Not kept.
+2. For scale only, a boost capacitor of 5.4 um square instead of 4.8 um: WL reached 1.281 V and
+   sample 5 wrote in 1.710 ns. At 1.32 V this boost would pass the 1.56 V of the oxide row by
+   about 50 mV, so it is not a fix.
+
+A boost whose level does not follow VDD (a kick from a reference level, or a clamp that acts
+below 1.5 V at 1.32 V), or a cell whose write of 1 needs less boost (a wider P1 against the
+minimum N1, or less coupling from the word line to QB in the drawn cell), is not built. The row
+stands in signoff/pending with these figures.

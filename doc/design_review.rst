@@ -214,7 +214,8 @@ sequence of the plan. W8 was found later, while the benches were reworked.
      - Larger V_S driver, N2 0.60 um, larger boost switch and capacitor for the extracted word
        line. The target of 1.6 ns for the slowest of 20 samples is not met (design notes,
        write of 0 after the review).
-     - locked row write_time, 20 samples at ss_cold, fs_cold and sf_hot
+     - locked row write_time, 20 samples at ss_cold, fs_cold and sf_hot; with the drawn array
+       the write of 1 at ss_cold misses it (design review, A1), which stands in signoff/pending
    * - W4
      - WL fell 854 ps after D6 at ss_cold, and WEN released BL 136 ps before WL was below 10%
        of VDD.
@@ -270,17 +271,18 @@ with the pull-ups at VDD and with the pull-up source lowered.
      - Covered by
    * - A1
      - With the pull-ups at VDD, the write of 1 at ss, -40 C, 1.08 V needs WL at about 1.35 V,
-       which the same capacitive divider turns into 1.65 V at 1.32 V; the clamp passes 1 uA
+       which the same capacitive divider turns into 1.65 V at 1.32 V. The clamp passes 1 uA
        only from 1.59 V (ff, 85 C) to 1.83 V (ss, -40 C), so the 1.56 V limit rests on the
        divider alone.
      - serious
-     - None needed in this design: V_S feeds P2 alone and dips from D1 to D5, which is what
-       the reader's second probe found to write the 1 in 1.6 ns at 1.28 V. The design writes
-       at ss_cold with WL at 1.247 V and holds 1.549 V at ss, -40 C, 1.32 V with the
-       capacitors at their worst-speed corner (cap wcs). The case the reader asked for with an all-ones word is not run; the
-       written word is 0xaaaa over 0x5555.
-     - rows write_time and word_line_oxide (every corner at 1.32 V); crossings in the design
-       notes; the all-ones word is listed in signoff/pending
+     - Confirmed. V_S feeds P2 alone and dips from D1 to D5, which the reader's second probe
+       found to write the 1 at 1.28 V, but the extracted word line reaches only 1.22 to 1.24 V
+       at ss_cold, and 3 of 20 mismatch samples leave a cell unwritten. One attempt (a longer
+       V_S dip) did not mend it. A boost that does not follow VDD is not built (design notes,
+       write of 1 with mismatch). The oxide case at ff, 85 C with the capacitors at wcs gave
+       1.5605 V, and the all-ones word is not run.
+     - row write_time at ss_cold (missed, in signoff/pending); row word_line_oxide at every
+       corner at 1.32 V; pending rows oxide_rc_crossing and oxide_all_ones
    * - A2
      - N2 is off once Q falls, so a wider N2 cannot speed the write of 0 (probe: 0.15 to
        0.17 ns with the pull-ups at VDD).

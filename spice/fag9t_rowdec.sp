@@ -127,11 +127,12 @@ XPK4 KICK KC VDD VDD sg13_lv_pmos w=2.00u l=0.13u ng=1
 XNK4 KICK KC VSS VSS sg13_lv_nmos w=1.00u l=0.13u ng=1
 
 * rail switch, n-well on the rail
+* 8 um recharges the rail and the extracted word line (about 24 fF of wire) from D2 to the kick
 XPSW VWL SWG VDD VWL sg13_lv_pmos w=8.00u l=0.13u ng=1
 * clamp at about VDD + |Vtp| for the fast corners at 1.32 V
 * 1 um let the rail spike 86 mV above the word line at the kick at ff, 85 C
 XPCL VDD VDD VWL VWL sg13_lv_pmos w=2.00u l=0.13u ng=1
-* boost capacitor, about 0.2 of the rail load: WL reaches 1.3 V at 1.08 V and stays under
-* the 1.6 V gate limit at 1.32 V, -40 C
+* boost capacitor against the extracted word line: WL reaches about 1.25 V at ss, -40 C, 1.08 V,
+* and every terminal pair stays under 1.56 V at 1.32 V at the five corners
 XCB VWL KICK cap_cmim w=4.8u l=4.8u
 .ends fag9t_rowdec_boost

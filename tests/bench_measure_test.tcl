@@ -250,9 +250,10 @@ expect write_one_worst $figures write_ns 1.1 0.01
 expect write_one_worst $figures neighbour_bump_pct 12.5 0.1
 expect write_one_worst $figures release_margin_ns -0.221 0.005
 expect write_one_worst $figures oxide_v 1.58 0.005
+# a cell that never flips counts as written at the end of the window, 8 ns after the edge
 set figures [write_case write_stuck 1 1.1 4 {} 0.3 {}]
 expect write_stuck $figures wrong_cells 1 0.1
-expect write_stuck $figures write_ns [expr {6 - 0.05 - 1.5 - 0.05 * 0.6 / 1.45}] 0.01
+expect write_stuck $figures write_ns [expr {8 - 0.05 - 1.5 - 0.05 * 0.6 / 1.45}] 0.01
 expect write_stuck $figures oxide_v 1.45 0.005
 
 # wake: DOUT moves from the inverse to the word, the last bit 13.05 ns after SLEEP falls at 50%, one bit of
