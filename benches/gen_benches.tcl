@@ -516,6 +516,9 @@ set text [top_deck "* power: average supply power, reads and writes alternating 
 append text "
 [initial_state $initial]
 .save v(vdd_s) i(v_vdd)
+* with trapezoidal steps at trtol 5 this deck stopped at 86.9 ns at tt with a time step too small,
+* and gear ran through within 0.2% of the power that trtol 3 and 4 gave
+.options method=gear
 .tran 100p [ns [edge_time 10]] uic
 .control
 run

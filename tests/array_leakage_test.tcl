@@ -2,12 +2,8 @@
 # known-answer tests of the array's standby bench, run against a stand-in fag9t_array
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-set work [file join $root build tests array_leakage]
-file delete -force $work
-file mkdir $work
-set init [open [file join $work .spiceinit] w]
-puts $init "set num_threads=1"
-close $init
+source [file join $root tests printed_figures.tcl]
+set work [empty_work [file join $root build tests array_leakage]]
 
 set handle [open [file join $root benches array_leakage.sp]]
 set bench [read $handle]
@@ -66,19 +62,7 @@ proc run_case {name leak planted {stop ""}} {
     set handle [open [file join $work $name.sp] w]
     puts $handle $text
     close $handle
-    set here [pwd]
-    cd $work
-    set failed [catch {exec ngspice -b $name.sp >& $name.log}]
-    cd $here
-    set handle [open [file join $work $name.log]]
-    set log [read $handle]
-    close $handle
-    if {$failed || [regexp -nocase {failed!|error} $log]} { return void }
-    set figures {}
-    foreach {- figure value} [regexp -all -inline -line {^(\w+)\s*=\s*(\S+)\s*$} $log] {
-        dict set figures $figure $value
-    }
-    return $figures
+    return [run_deck $work $name]
 }
 
 set failures 0

@@ -4,14 +4,10 @@
 # nodes are voltage sources with known waveforms
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root tests printed_figures.tcl]
 set write_benches 0
 source [file join $root benches gen_benches.tcl]
-set work [file join $root build tests measure]
-file delete -force $work
-file mkdir $work
-set init [open [file join $work .spiceinit] w]
-puts $init "set num_threads=1"
-close $init
+set work [empty_work [file join $root build tests measure]]
 
 proc level {value} { return [expr {$value ? 1.2 : 0}] }
 
@@ -82,19 +78,7 @@ proc run_bench {name deck top} {
     set handle [open [file join $work $name.sp] w]
     puts $handle $text
     close $handle
-    set here [pwd]
-    cd $work
-    set failed [catch {exec ngspice -b $name.sp >& $name.log}]
-    cd $here
-    set handle [open [file join $work $name.log]]
-    set log [read $handle]
-    close $handle
-    if {$failed || [regexp -nocase {failed!|error} $log]} { return void }
-    set figures {}
-    foreach {- figure value} [regexp -all -inline -line {^(\w+)\s*=\s*(\S+)\s*$} $log] {
-        dict set figures $figure $value
-    }
-    return $figures
+    return [run_deck $work $name]
 }
 
 set failures 0
