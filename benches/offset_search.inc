@@ -116,8 +116,9 @@ while step < steps
   let step = step + 1
 end
 
-* the split grows with the knob, so a bracket that does not is a broken search
-if low_split >= high_split
+* the split grows with the knob, so a bracket that shrinks is a broken search. Where the flip sits
+* at a knob of 0, both ends see the same residual split to within a few microvolts
+if low_split > high_split + 10e-6
   echo "error: splits of $&low_split V and $&high_split V do not bracket the flip"
   quit 1
 end
