@@ -209,6 +209,13 @@ ngspice limits the step to a fiftieth of the run) and a stop at 2.2 ns, still 0.
 slowest decision at ss_cold, cost 7.8 s and moved the offset of a test sample by 0.1 mV and
 its decision time by 5 ps.
 
+In the CI run of commit 1443c85 one sample (tt, sample 32) stopped the search with "splits of
+-0.401 mV and -0.403 mV do not bracket the flip". Its trip point lay at a knob of 0, where both
+ends of the bracket read no cell and see the same residual split, and the check, which wants the
+split to grow with the knob, took a 2 uV difference for a broken search. The check now accepts a
+bracket that shrinks by up to 10 uV, and the sample gives -0.40 mV. Over the other 199 samples
+of that run the sigma was 7.5 to 9.5 mV and the largest magnitude 24.7 mV (ff_hot).
+
 The review of the changes (design review, A3 and A4) points out that the balance is gate
 capacitance while the load it matches is junction capacitance, so the two drift apart by up to
 3.7 fF over corners and voltage, about 7 to 10 mV of systematic offset, and that the gate draws
@@ -340,7 +347,11 @@ sim`` on scratch copies of signoff/sram.toml that differ in [spice] alone, one r
      - 2.1938
      - 504.02
 
-signoff/sram.toml uses reltol 1e-3, KLU and trtol 5. A longer maximum step (a print step of 1 ns
+signoff/sram.toml uses reltol 1e-3, KLU and trtol 5. In the CI run of commit 1443c85 the power
+bench at tt still stopped at 86.9 ns with "Timestep too small" at trtol 5. Its deck, rerun by
+hand, passed at trtol 4 (423.75 uW, 446 s of CPU), at trtol 3 (423.68 uW, 488 s) and with gear
+steps at trtol 5 (424.53 uW, 636 s), so the power bench alone now sets gear steps, and every
+other bench keeps the settings with which it passed in that run. A longer maximum step (a print step of 1 ns
 instead of 100 ps) changed neither the CPU time nor the figures beyond 26 ps, because the local
 truncation error and not the step limit sets the step.
 
@@ -539,7 +550,7 @@ a machine running 6 to 8 other simulations):
      - 10
      - 2.7
    * - write (one sample)
-     - 67
+     - 71
      - 2.1
    * - wake
      - 5
@@ -550,8 +561,10 @@ a machine running 6 to 8 other simulations):
 
 The pattern alone, which the specification asks for at every corner and at 1.0 V, costs about
 4.5 CPU hours, and one top-level cycle of the extracted macro still costs about 40 s of CPU.
-The 240 CPU minutes are therefore missed, and ci_cpu_budget stays in signoff/pending with the
-figures of the CI run named in the README.
+In the CI run of commit 1443c85 the whole ``.ci/run`` took 5,984 s on 8 cores, and
+signoff/sram.toml 546 CPU minutes. The 45 minutes and 240 CPU minutes are therefore missed, and
+ci_cpu_budget stays in signoff/pending with these figures. The pattern at 1.0 V, a stretch row,
+only starts when a core frees, which adds about 40 minutes of wall time at the end.
 
 Write of 1 with mismatch at ss_cold
 -----------------------------------

@@ -61,22 +61,27 @@ the controller's flow and the datasheet are not written yet (see signoff/pending
 
 ## Results
 
-The table below is signoff's spec/table.md of the CI run on a clean clone of commit 182a33f
-(2026-12-25, `.ci/run`, ending SIGNOFF OPEN). Every figure comes from the schematic netlists
-with estimated wire loads, since no block is drawn yet. Rows without a figure stand in
-signoff/pending.
+The table below is signoff's spec/table.md of the CI run on a clean clone of commit 1443c85
+(2026-12-25, `.ci/run`). Every figure comes from the extracted array with its wiring and
+coupling capacitance, driven by the schematic netlists of the periphery. That run ended in
+SIGNOFF FAIL on two runs that gave no value: the power bench stopped at 86.9 ns with a time
+step too small, and one offset sample (tt, sample 32) tripped the search's own bracket check
+with its flip at a knob of 0. Both are mended in the following commits (gear steps in the power
+bench, a tied bracket accepted). The deck of that power run, rerun with gear steps, gave
+424.5 uW, and the offset sample gave -0.40 mV. Over the other 199 samples of that run the
+signed offset had a sigma of 7.5 to 9.5 mV and a largest magnitude of 24.7 mV (ff_hot).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Read access, clock edge to valid DOUT, at both ends of the temperature range | at most 5 | 3.8826 | ns | ss_cold temp=85 | 1.6092 | 3.8826 | met on the schematic |
+| Read access, clock edge to valid DOUT, at both ends of the temperature range | at most 5 | 3.9111 | ns | ss_cold temp=85 | 1.6314 | 3.9111 | met on the schematic |
 | Checkerboard and its inverse written and read back at 100 MHz | at least 512 | 512 | bits | tt | 512 | 512 | met on the schematic |
 | Checkerboard and its inverse at 100 MHz, typical corner | at least 512 | 512 | bits | tt | 512 | 512 | met on the schematic |
-| Bitline split at sense enable, at both ends of the temperature range | at least 120 | 460.67 | mV | sf_hot temp=-40 | 460.67 | 940.98 | met on the schematic |
-| Sense-amplifier input offset sigma, untrimmed, schematic | at most 15 | 10.261 | mV | ff_hot, sigma of 40 samples | 7.4163 | 10.261 | met on the schematic |
-| Write of 0 and of 1 from WL rising, slowest mismatch sample | at most 2 | 1.8952 | ns | sf_hot sample 3 | 1.4401 | 1.8952 | met on the schematic |
-| Wake-up from standby to the first correct read, data retained | at most 20 | 13.027 | ns | ss_cold | 11.765 | 13.027 | met on the schematic |
-| Average power at 100 MHz, reads and writes alternating | at most 500 | 398.13 | uW | tt | 398.13 | 398.13 | met on the schematic |
-| Array standby leakage, fast corner, 85 C | at most 0.5 | 1.1027 | uA | ff_hot | 1.1027 | 1.1027 | missed on the schematic (stretch) |
+| Bitline split at sense enable, at both ends of the temperature range | at least 120 | 340.18 | mV | ss_cold temp=-40 | 340.18 | 818.38 | met on the schematic |
+| Sense-amplifier input offset sigma, untrimmed, schematic | at most 15 |  | mV |  |  |  | not measured |
+| Write of 0 and of 1 from WL rising, slowest mismatch sample | at most 2 | 5.6795 | ns | ss_cold sample 17 | 1.3737 | 5.6795 | missed on the schematic |
+| Wake-up from standby to the first correct read, data retained | at most 20 | 13.075 | ns | ss_cold | 11.793 | 13.075 | met on the schematic |
+| Average power at 100 MHz, reads and writes alternating | at most 500 |  | uW |  |  |  | not measured |
+| Array standby leakage, fast corner, 85 C | at most 0.5 | 1.1028 | uA | ff_hot | 1.1028 | 1.1028 | missed on the schematic (stretch) |
 | Checkerboard and its inverse at 1.0 V, typical corner | at least 512 | 512 | bits | tt vdd=1.0 | 512 | 512 | met on the schematic (stretch) |
 | Model read access against the extracted macro, absolute error | at most 10 |  | % |  |  |  | not measured |
 | Standby controller, self-checking bench around the model | at most 0 |  |  |  |  |  | not measured |
@@ -86,7 +91,19 @@ signoff/pending.
 | Standby controller routed with no violation | at most 0 |  |  |  |  |  | not measured |
 | Cells whose Q or QB differs from the stored word after standby and the first read, of 256 | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
 | Correct DOUT bits of a read presented together with SLEEP | at least 16 | 16 | bits | tt | 16 | 16 | met on the schematic |
-| Peak of the bootstrapped word line against the 1.6 V gate limit of the kit's lv MOS | at most 1.6 | 1.5911 | V | ss_cold vdd=1.32 | 1.4759 | 1.5911 | met on the schematic |
+| Largest voltage across two terminals of a row-decoder device or a written N3, 40 mV under the 1.6 V limit of the kit's lv MOS | at most 1.56 | 1.5423 | V | ss_cold vdd=1.32 | 1.5061 | 1.5423 | met on the schematic |
+| Cells of the written row that end with the wrong value | at most 0 | 0 | cells | tt | 0 | 0 | met on the schematic |
+| Largest bump on a storage node of the rows beside the written row, of VDD | at most 10 | 4.2626 | % | ff_hot | 3.6862 | 4.2626 | met on the schematic |
+| Write driver released after the word line is below 10% of VDD | at least 0 | 0.38041 | ns | ff_hot | 0.38041 | 0.54397 | met on the schematic |
+| Sense-amplifier trip point on one column, largest magnitude of 40 samples | at most 60 |  | mV |  |  |  | not measured |
+| Write of 0 and of 1 from WL rising at ss, 1.08 V, 85 C, nominal models | at most 2 | 2.1745 | ns | ss_cold temp=85 | 2.1745 | 2.1745 | missed on the schematic |
+
+Rows that are missed stand in signoff/pending with their reasons: the write of 1 at ss_cold
+with mismatch (design notes, write of 1 with mismatch), the write at ss, 1.08 V, 85 C (design
+notes, corners at their crossings), and the rows of the model and the standby controller's flow,
+which are not built yet. The array alone (signoff/array.toml) passes DRC in the kit's KLayout
+deck, LVS and its standby bench, and the own rule script finds every N+ area within 17.3 um of a
+substrate tie and no wide-line spacing violation.
 
 ## Tools
 
@@ -150,21 +167,17 @@ make test
 
 ## CI time
 
-The same CI run took 6,269 s of wall time for `make test` on a machine of 8 cores, almost all
-of it in `signoff run signoff/sram.toml` (6,247 s for the spec check). signoff/sram.toml is the
-only configuration. The CPU time of one run of each bench at the typical corner, measured with
-`signoff sim` on the same machine (sa_offset: one sample rerun by hand from its run folder):
+`make test` runs the own tests, the own rule script and `signoff run` on each configuration.
+In the CI run of commit 1443c85 on a machine of 8 cores, the whole `.ci/run` took 5,984 s
+(about 100 minutes), and the configurations took:
 
-| Bench | Runs in a whole sign-off | CPU of one run at tt (min) |
+| Configuration | Wall (s) | CPU (min) |
 |---|---|---|
-| pattern (64 cycles) | 6 | about 51 |
-| power (10 cycles) | 1 | 9.1 |
-| wake (12 cycles) | 5 | 5.8 |
-| read (4.5 cycles) | 10 | about 3.3 |
-| write (2 cycles) | 63 | 2.1 |
-| leakage (blocks only) | 1 | 0.3 |
-| sa_offset (one sense amplifier) | 200 | 0.11 |
+| signoff/array.toml | 63 | 3.2 |
+| signoff/sram.toml | about 5,740 | 546 |
 
-A whole run therefore costs about eight CPU hours, far over the 130 CPU minutes that the plan
-set. That miss stands in signoff/pending (ci_cpu_budget), and the design notes give the cost of
-one top-level cycle.
+About 4.5 CPU hours of signoff/sram.toml are the six pattern runs, and the last of them (the
+stretch row at 1.0 V) starts only when a core frees, after about 57 minutes. The budget of 45
+minutes and 240 CPU minutes is therefore missed, and ci_cpu_budget stands in signoff/pending.
+On a machine of 2 cores the same run would take about 4.5 hours. The CPU time of one run of each
+bench and the attempts made are in the design notes (cost of a sign-off).
