@@ -561,8 +561,8 @@ a machine running 6 to 8 other simulations):
 
 The pattern alone, which the specification asks for at every corner and at 1.0 V, costs about
 4.5 CPU hours, and one top-level cycle of the extracted macro still costs about 40 s of CPU.
-In the CI run of commit 1443c85 the whole ``.ci/run`` took 5,984 s on 8 cores, and
-signoff/sram.toml 546 CPU minutes. The 45 minutes and 240 CPU minutes are therefore missed, and
+In the CI run of commit b9db13a the whole ``.ci/run`` took 5,017 s on 8 cores, and
+signoff/sram.toml 464 CPU minutes. The 45 minutes and 240 CPU minutes are therefore missed, and
 ci_cpu_budget stays in signoff/pending with these figures. The pattern at 1.0 V, a stretch row,
 only starts when a core frees, which adds about 40 minutes of wall time at the end.
 

@@ -61,15 +61,11 @@ the controller's flow and the datasheet are not written yet (see signoff/pending
 
 ## Results
 
-The table below is signoff's spec/table.md of the CI run on a clean clone of commit 1443c85
-(2026-12-25, `.ci/run`). Every figure comes from the extracted array with its wiring and
-coupling capacitance, driven by the schematic netlists of the periphery. That run ended in
-SIGNOFF FAIL on two runs that gave no value: the power bench stopped at 86.9 ns with a time
-step too small, and one offset sample (tt, sample 32) tripped the search's own bracket check
-with its flip at a knob of 0. Both are mended in the following commits (gear steps in the power
-bench, a tied bracket accepted). The deck of that power run, rerun with gear steps, gave
-424.5 uW, and the offset sample gave -0.40 mV. Over the other 199 samples of that run the
-signed offset had a sigma of 7.5 to 9.5 mV and a largest magnitude of 24.7 mV (ff_hot).
+The table below is signoff's spec/table.md of the CI run on a clean clone of commit b9db13a
+(2026-12-25, `.ci/run`, ending SIGNOFF OPEN). Every figure comes from the extracted array with
+its wiring and coupling capacitance, driven by the schematic netlists of the periphery. An
+earlier run, of commit 1443c85, lost the power run and one offset sample (design notes,
+simulator settings and sense-amplifier kickback).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -77,10 +73,10 @@ signed offset had a sigma of 7.5 to 9.5 mV and a largest magnitude of 24.7 mV (f
 | Checkerboard and its inverse written and read back at 100 MHz | at least 512 | 512 | bits | tt | 512 | 512 | met on the schematic |
 | Checkerboard and its inverse at 100 MHz, typical corner | at least 512 | 512 | bits | tt | 512 | 512 | met on the schematic |
 | Bitline split at sense enable, at both ends of the temperature range | at least 120 | 340.18 | mV | ss_cold temp=-40 | 340.18 | 818.38 | met on the schematic |
-| Sense-amplifier input offset sigma, untrimmed, schematic | at most 15 |  | mV |  |  |  | not measured |
+| Sense-amplifier input offset sigma, untrimmed, schematic | at most 15 | 9.5909 | mV | ff_hot, sigma of 40 samples | 7.5484 | 9.5909 | met on the schematic |
 | Write of 0 and of 1 from WL rising, slowest mismatch sample | at most 2 | 5.6795 | ns | ss_cold sample 17 | 1.3737 | 5.6795 | missed on the schematic |
 | Wake-up from standby to the first correct read, data retained | at most 20 | 13.075 | ns | ss_cold | 11.793 | 13.075 | met on the schematic |
-| Average power at 100 MHz, reads and writes alternating | at most 500 |  | uW |  |  |  | not measured |
+| Average power at 100 MHz, reads and writes alternating | at most 500 | 424.53 | uW | tt | 424.53 | 424.53 | met on the schematic |
 | Array standby leakage, fast corner, 85 C | at most 0.5 | 1.1028 | uA | ff_hot | 1.1028 | 1.1028 | missed on the schematic (stretch) |
 | Checkerboard and its inverse at 1.0 V, typical corner | at least 512 | 512 | bits | tt vdd=1.0 | 512 | 512 | met on the schematic (stretch) |
 | Model read access against the extracted macro, absolute error | at most 10 |  | % |  |  |  | not measured |
@@ -95,7 +91,7 @@ signed offset had a sigma of 7.5 to 9.5 mV and a largest magnitude of 24.7 mV (f
 | Cells of the written row that end with the wrong value | at most 0 | 0 | cells | tt | 0 | 0 | met on the schematic |
 | Largest bump on a storage node of the rows beside the written row, of VDD | at most 10 | 4.2626 | % | ff_hot | 3.6862 | 4.2626 | met on the schematic |
 | Write driver released after the word line is below 10% of VDD | at least 0 | 0.38041 | ns | ff_hot | 0.38041 | 0.54397 | met on the schematic |
-| Sense-amplifier trip point on one column, largest magnitude of 40 samples | at most 60 |  | mV |  |  |  | not measured |
+| Sense-amplifier trip point on one column, largest magnitude of 40 samples | at most 60 | 24.673 | mV | ff_hot sample 9 | 0.0075 | 24.673 | met on the schematic |
 | Write of 0 and of 1 from WL rising at ss, 1.08 V, 85 C, nominal models | at most 2 | 2.1745 | ns | ss_cold temp=85 | 2.1745 | 2.1745 | missed on the schematic |
 
 Rows that are missed stand in signoff/pending with their reasons: the write of 1 at ss_cold
@@ -168,16 +164,16 @@ make test
 ## CI time
 
 `make test` runs the own tests, the own rule script and `signoff run` on each configuration.
-In the CI run of commit 1443c85 on a machine of 8 cores, the whole `.ci/run` took 5,984 s
-(about 100 minutes), and the configurations took:
+In the CI run of commit b9db13a on a machine of 8 cores, the whole `.ci/run` took 5,017 s
+(about 84 minutes), `make test` 5,015 s, and the configurations took:
 
 | Configuration | Wall (s) | CPU (min) |
 |---|---|---|
-| signoff/array.toml | 63 | 3.2 |
-| signoff/sram.toml | about 5,740 | 546 |
+| signoff/array.toml | 55 | 2.8 |
+| signoff/sram.toml | 4,871 | 464 |
 
 About 4.5 CPU hours of signoff/sram.toml are the six pattern runs, and the last of them (the
-stretch row at 1.0 V) starts only when a core frees, after about 57 minutes. The budget of 45
+stretch row at 1.0 V) starts only when a core frees, after about 48 minutes. The budget of 45
 minutes and 240 CPU minutes is therefore missed, and ci_cpu_budget stands in signoff/pending.
-On a machine of 2 cores the same run would take about 4.5 hours. The CPU time of one run of each
+On a machine of 2 cores the same run would take about 4 hours. The CPU time of one run of each
 bench and the attempts made are in the design notes (cost of a sign-off).
