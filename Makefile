@@ -5,7 +5,7 @@ MAGIC    ?= magic
 BUILD    := build
 
 RTL     := rtl/fag9t_standby.sv
-BENCHES := $(addprefix benches/,pattern.sp read.sp write.sp wake.sp power.sp leakage.sp)
+BENCHES := $(addprefix benches/,pattern.sp read.sp write.sp write_ones.sp wake.sp power.sp leakage.sp)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all check test clean
@@ -65,3 +65,36 @@ rules:
 
 clean:
 	rm -rf $(BUILD)/rtl $(BUILD)/tests
+
+# records too long for CI
+
+# the lowest supply at which the pattern still reads back, from transistor runs of the extracted
+# macro, in steps of 0.1 V below the lowest supply that signoff/sram.toml runs. signoff sim exits
+# non-zero when a row is missed, which is the expected outcome at the lowest supplies, so each
+# run must instead print the judgement of the pattern row at both of its supplies.
+.PHONY: supply-floor
+supply-floor: all
+	@mkdir -p $(BUILD)/records
+	-$(SIGNOFF) sim signoff/sram.toml pattern --corner tt --at vdd=0.9,0.8 -j 2 \
+	    --out $(BUILD)/records/floor_tt > $(BUILD)/records/floor_tt.log 2>&1
+	-$(SIGNOFF) sim signoff/sram.toml pattern --corner ss_cold --at vdd=1.0,0.9 -j 2 \
+	    --out $(BUILD)/records/floor_ss_cold > $(BUILD)/records/floor_ss_cold.log 2>&1
+	@for run in tt_vdd_0.9 tt_vdd_0.8 ss_cold_vdd_1.0 ss_cold_vdd_0.9; do \
+	    log=$$(ls $(BUILD)/records/floor_*/spec/pattern/$$run/run.log 2>/dev/null); \
+	    bits=$$(grep -h '^correct_bits = ' $$log 2>/dev/null | awk '{print $$3 + 0}'); \
+	    test -n "$$bits" || { echo "supply-floor: no pattern figure at $$run"; exit 1; }; \
+	    echo "pattern at $$run: $$bits of 512 bits correct"; \
+	done
+
+# model curves for the datasheet: the model bench at tt, ss_cold and ff_hot, then the model's
+# standby current against temperature and its read access against supply with each corner's
+# parameters, into build/records and doc
+.PHONY: model-records
+model-records: all
+	$(TCLSH) records/model_records.tcl
+
+# bitlines and SAE of the first read at ss, 1.08 V, 85 C, and the row write at ss_cold, from
+# the decks that signoff ran, rerun with their waveforms written out
+.PHONY: waveforms
+waveforms: all
+	$(TCLSH) records/waveforms.tcl

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# writes the top-level testbenches benches/{pattern,read,write,wake,power}.sp
+# writes the top-level testbenches benches/{pattern,read,write,write_ones,wake,power}.sp
 
 set period 10.0
 set first_edge 5.0
@@ -340,9 +340,12 @@ write_file read.sp $text
 # write 0, between neighbouring rows that hold the same checkerboard. At fast corners the dip of
 # VS alone can flip a cell to 1 before WL rises, which counts as no time after WL. An idle cycle at address 9
 # comes first, so that every address bit flips and both inputs of the old row's select gates fall.
+# write_ones: the same write into a row that holds 0 everywhere, with all ones, because the word
+# line then peaks highest at 1.32 V; its device voltages are held by their own row. The write
+# deck comes last, because tests/bench_measure_test.tcl reads its words from this script.
+foreach {deck_name old_word} {write_ones 0x0000 write 0x5555} {
 set row 6
 set write_row $row
-set old_word 0x5555
 set new_word [inverse $old_word]
 set cycles [list {0 0 9 0} [list 1 1 $row $new_word]]
 set write_edge [edge_time 1]
@@ -366,7 +369,7 @@ foreach device [mos_devices $subckts fag9t_top xtop $top_nodes] {
 }
 set write_stressed $stressed
 lassign [terminal_voltage $stressed oxide 1] stressed_nodes oxide_text
-set text [top_deck "* write: a row written with its inverse, time from WL rising, and device voltages" $cycles {{0 0}}]
+set text [top_deck "* $deck_name: a row written with its inverse, time from WL rising, and device voltages" $cycles {{0 0}}]
 set save "v(vdd) v(xtop.xmacro.wl$row) v(xtop.xmacro.wen)"
 foreach r [concat $row $neighbours] {
     for {set c 0} {$c < $bits} {incr c} { append save " [cell $r $c q] [cell $r $c qb]" }
@@ -434,7 +437,8 @@ print write_ns wrong_cells neighbour_bump_pct release_margin_ns wl_peak_v oxide_
 .endc
 .end
 "
-write_file write.sp $text
+write_file $deck_name.sp $text
+}
 
 # wake: a read presented together with SLEEP, writes attempted in standby, SLEEP lowered just
 # after a rising edge, and another word read first after wake-up

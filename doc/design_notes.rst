@@ -595,3 +595,162 @@ A boost whose level does not follow VDD (a kick from a reference level, or a cla
 below 1.5 V at 1.32 V), or a cell whose write of 1 needs less boost (a wider P1 against the
 minimum N1, or less coupling from the word line to QB in the drawn cell), is not built. The row
 stands in signoff/pending with these figures.
+
+Model bench
+-----------
+
+The model bench (benches/model.tcl) takes the model's parameters from runs of the blocks at
+each corner and compares the model's read with a read of the whole macro. Three of its first
+runs failed and were mended (``signoff sim signoff/sram.toml model --corner CORNER``, on the
+netlists of this commit):
+
+- The first read of the macro gave no access time at tt: two bits whose output latch already
+  held the word's value never crossed half of VDD. The deck now starts every output latch at the
+  inverse of the first word, so all 16 bits move in both reads.
+- At ss_cold the run of the control block stopped on its operating point (singular matrix in the
+  row drivers, whose outputs are unloaded in that run). The control, sense and timer runs now
+  start from zero, and each edge is looked for only after its own clock or enable edge, because
+  from zero every timer tap rises once while the chain settles; the timer fit first read that
+  spurious edge and gave a negative stage delay at ss_cold and fs_cold.
+- Started from zero, the one-cell run at ss, -40 C read 1.2 nA a cell, the current that still
+  charged the inner nodes of the read stacks at 5 ns. From its operating point the same cell
+  leaks 0.7 to 1.8 pA, so the cell run starts from its operating point.
+
+Standby controller
+------------------
+
+rtl/fag9t_standby.sv needed no change for its bench: READY drops at the first falling edge that
+samples SLEEP high, the three holds follow at the next, and on wake-up the holds drop and READY
+rises at the same falling edge. The self-checking bench around the model (benches/logic) steps
+SLEEP across a whole clock period, presents SLEEP and EN together, resets during standby, holds
+a long standby and repeats requests back to back, and compares all 16 words after each wake-up.
+In ``signoff sim signoff/sram.toml logic --corner tt`` it saw 404 wake-ups with no failure, the
+slowest 17.131 ns from SLEEP falling (SLEEP falling 5.25 ns after a rising edge) against 20 ns.
+The reset test found no unknown output in 265 samples. The planted fault ready_before_holds,
+in which READY rises a falling edge before the holds drop, gave 1,288 failures on a patched copy.
+
+Controller through the flow
+---------------------------
+
+flow/run_flow.tcl takes the controller through the kit's OpenROAD flow (platform ihp-sg13g2)
+with both Liberty corners (slow, 1.08 V, 125 C and fast, 1.32 V, -40 C) and a 10 ns clock.
+flow/flow_bench.tcl then times the routed block at each corner alone with a 5% derate on cells
+and nets. In ``signoff sim signoff/sram.toml flow --corner tt`` the worst setup slack was
+2.812 ns (slow corner, SLEEP into a falling-edge register), the worst hold slack 0.166 ns (fast
+corner), and the detailed router, the antenna check and the kit's DRC deck found no violation.
+The stock grid's TopMetal1 straps stopped the floorplan on a core of 36 um (PDN-0185), so the
+core is 60 um square and the 15 cells fill about 5% of it. The kit's DRC deck runs with its
+density rules off: a 100 um block holds no fill, so every density rule flags the whole die, and
+fill is a matter of the chip that places the macro. That check is left out for this reason.
+
+Word line with all ones
+-----------------------
+
+The review asked for the device voltages with an all-ones word (design review, A1). The bench
+write_ones writes 0xffff into a row that holds 0, in rows that all hold 0, and is otherwise the
+write bench. At 1.32 V (``signoff sim build/me/ones.toml write --corner CORNER --at vdd=1.32
+--samples 0``, the deck that benches/gen_benches.tcl now writes as benches/write_ones.sp) the
+word line peaked higher than with the checkerboard, and at ss_cold it passed the row's 1.56 V:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner at 1.32 V
+     - WL peak (V)
+     - largest device voltage (V)
+   * - tt
+     - 1.496
+     - 1.524
+   * - ss_cold
+     - 1.562
+     - 1.589
+   * - ff_hot
+     - 1.456
+     - 1.500
+   * - sf_hot
+     - 1.495
+     - 1.514
+   * - fs_cold
+     - 1.502
+     - 1.533
+
+Every cell was written, in at most 0.48 ns. The 1.589 V stays under the kit's 1.6 V but not under
+the 40 mV margin of the own row, which now runs in CI as word_line_oxide_all_ones and stands in
+signoff/pending. The boost rail follows VDD, and its level is set for the write of 1 at ss_cold,
+1.08 V, which already misses with mismatch; a smaller boost capacitor would trade one row for the
+other (design notes, corners at their crossings, and write of 1 with mismatch).
+
+Standby leakage at ff, 85 C
+---------------------------
+
+The stretch row standby_leakage asks for at most 0.5 uA at ff_hot and the array draws 1.103 uA
+(CI run of commit b9db13a, extracted array). A one-cell deck at ff, 1.32 V, 85 C, with device
+currents read from the kit's models, gives 5.71 nA for a cell holding 0 and 2.30 nA for a cell
+holding 1, 1.028 uA over the checkerboard. The leakage bench reads 1.183 uA on the schematic
+array and 1.028 uA when averaged from 1.9 to 2.0 us instead of 20 to 30 ns: its window still
+holds about 0.155 uA of current that charges the inner nodes of the read stacks after the start
+from zero, so its figure is high by that much. The paths of the settled current:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Cell state
+     - nA a cell
+     - uA for the array
+   * - N3 subthreshold, BL to Q, through N1
+     - Q = 0
+     - 3.03
+     - 0.387
+   * - P1 subthreshold, VDD to Q
+     - Q = 0
+     - 1.59
+     - 0.204
+   * - P2 subthreshold, V_S to QB
+     - Q = 1
+     - 1.59
+     - 0.204
+   * - N2 subthreshold
+     - Q = 0
+     - 1.05
+     - 0.134
+   * - N1 subthreshold
+     - Q = 1
+     - 0.52
+     - 0.067
+   * - gate tunnelling, mostly N2 when on
+     - both
+     - about 0.3 for the pair
+     - about 0.03
+
+A longer NMOS leaks more in this kit at these lengths (N3 at 0.15, 0.18 and 0.25 um gave 1.19,
+1.51 and 2.23 uA for the array in the one-cell deck), so a longer write access device or N2 was
+ruled out before any attempt. The attempts below were run on scratch copies of the project at
+ff_hot with the schematic array (``signoff sim`` of the leakage bench on a copy of
+signoff/sram.toml whose benches name the schematic array's nets), each with the write at ss_cold
+and at ss, 1.08 V, 85 C, and the read at ss_cold, nominal.
+
+1. Bitlines left floating in standby. Precharge was released once the holds were on (PCHOFF the
+   OR of START and PCH_HOLD), so BL no longer feeds N3 of the cells holding 0. BL sank to 0.66 V
+   after 1 us and 0.10 V after 10 us, and the array drew 0.735 uA averaged from 9 to 10 us. The
+   off precharge devices, the equaliser and the read stacks still feed BL. Write (1.619 ns), read
+   (3.295 and 3.910 ns) and wake-up (13.061 ns, no bit lost) at ss_cold were unchanged, but the
+   wake bench holds standby for only about 35 ns, so a restore from 0.1 V was not simulated. Not
+   kept, since it misses 0.5 uA.
+2. Longer pull-ups. P1 and P2 at 0.30/0.20 um instead of 0.30/0.13 um. The PMOS of this kit
+   leaks less when longer: 0.899 uA in the bench's window and 0.744 uA settled. The write at
+   ss_cold took 1.650 ns instead of 1.622 ns. The one-cell deck puts 0.30 um at 0.691 uA, so
+   length alone cannot meet the row. Not kept.
+3. Source-biased array ground. N1 and N2 source from a new net VSSA, with every NMOS body on the
+   substrate. A 40 um footer, off while VS_HOLD is high, and a 1.0/0.13 um diode clamp let VSSA
+   settle at 0.278 V at ff, 85 C, so N3 of a cell holding 0 sees a negative gate-source voltage
+   and N1 and N2 a body bias. The array drew 0.418 uA settled (0.353 uA at 1.08 V) with all 256
+   cells held, and the write (1.622 ns), read (3.310 and 3.906 ns, splits 538 and 745 mV) and
+   wake-up (13.059 ns, no bit lost) at ss_cold kept their figures. With the longer pull-ups as
+   well the array drew 0.208 uA. This meets the stretch target on the schematic, but the drawn
+   array has no VSSA apart from its substrate ties, so every bench of the extracted array and
+   its LVS would break. Pattern, power, offset, the mismatch writes and the writes at sf_hot and
+   fs_cold were not run with it. Not kept until the array is redrawn with its own VSSA.
+
+The row stays printed as missed with 1.103 uA (extracted, as in CI), and the footer's 0.418 uA
+(schematic, settled) is the best figure reached.

@@ -280,9 +280,11 @@ with the pull-ups at VDD and with the pull-up source lowered.
        at ss_cold, and 3 of 20 mismatch samples leave a cell unwritten. One attempt (a longer
        V_S dip) did not mend it. A boost that does not follow VDD is not built (design notes,
        write of 1 with mismatch). The oxide case at ff, 85 C with the capacitors at wcs gave
-       1.5605 V, and the all-ones word is not run.
+       1.5605 V. The all-ones word, now the bench write_ones, gave 1.589 V at ss_cold, 1.32 V
+       (design notes, word line with all ones).
      - row write_time at ss_cold (missed, in signoff/pending); row word_line_oxide at every
-       corner at 1.32 V; pending rows oxide_rc_crossing and oxide_all_ones
+       corner at 1.32 V; row word_line_oxide_all_ones (missed, in signoff/pending); pending row
+       oxide_rc_crossing
    * - A2
      - N2 is off once Q falls, so a wider N2 cannot speed the write of 0 (probe: 0.15 to
        0.17 ns with the pull-ups at VDD).

@@ -1,0 +1,314 @@
+fag9t_packet_sram
+=================
+
+fag9t_packet_sram is a 256-bit synchronous SRAM hard macro, organised as 16 words of 16 bits,
+for the packet buffer of a duty-cycled 2.4 GHz radio on IHP SG13G2. It runs from one supply of
+1.08 to 1.32 V on the kit's sg13_lv MOS over -40 to 85 C, with a 100 MHz clock. Every access
+takes one clock cycle. A standby mode keeps the stored words while the array's row source
+lines and bitlines are held at VDD.
+
+The array of 16 x 16 nine-transistor cells is drawn in Magic and extracted with its wiring and
+coupling capacitance. The row decoder, the column circuits, the sense amplifiers and the sense
+timer are transistor netlists, the control block uses the kit's standard cells, and the standby
+controller is synthesisable SystemVerilog. All figures below come from the extracted array
+with the schematic periphery unless marked as model figures.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - CLK
+     - input
+     - clock, the rising edge starts an access
+   * - EN
+     - input
+     - an access takes place in this cycle, ignored while READY is low
+   * - WE
+     - input
+     - 1 writes DIN to the whole word, 0 reads
+   * - ADDR[3:0]
+     - input
+     - word address
+   * - DIN[15:0]
+     - input
+     - write data
+   * - DOUT[15:0]
+     - output
+     - read data, held until the next read
+   * - SLEEP
+     - input
+     - standby request, sampled at the falling edge of CLK
+   * - READY
+     - output
+     - accesses are accepted, changes at the falling edge of CLK
+   * - RST_N
+     - input
+     - asynchronous reset of the standby controller, active low
+   * - VDD, VSS
+     - supply
+     - one supply for the array and the periphery
+
+Operation
+---------
+
+ADDR, EN, WE and DIN are captured at the rising edge of CLK together with READY. A captured
+access sets the access flag, which starts an eight-stage delay chain. Its taps D1 to D8 time
+every step of the access, and D8 clears the flag, so an access ends within the high phase and
+the first half of the low phase at every corner. Precharge of the bitlines is off while the flag
+is set.
+
+In a read, the row's read line RL rises and its read foot V_R falls from D1, one bitline of
+each column is discharged by the selected cell's read stack, SAE fires at D3, the StrongARM
+sense amplifiers decide, and their set-reset latches drive DOUT. RL and V_R return at D5. DOUT
+changes only in read cycles, so it holds through writes, idle cycles and standby.
+
+In a write, the write driver takes BL to the data for the whole access. The row's V_S (the
+source of the pull-up of QB) falls from D1 to D5, the word line rises at D2, the boost lifts it
+above VDD from D3 to D6, and it falls at D7. V_S returns with the word line still high.
+
+.. list-table:: Cycle
+   :header-rows: 1
+
+   * - Cycle
+     - EN
+     - WE
+     - Result
+   * - read
+     - 1
+     - 0
+     - DOUT takes the word at ADDR within the read access time
+   * - write
+     - 1
+     - 1
+     - the word at ADDR takes DIN, DOUT holds
+   * - idle
+     - 0
+     - x
+     - nothing changes
+   * - standby
+     - x
+     - x
+     - READY low, EN ignored, stored words kept
+
+::
+
+    CLK     __/~~~~~~~~~\_________/~~~~~~~~~\_________/~~
+    ADDR    X==A0=======X=========X==A1=======X=========X
+    EN,WE   X==read=====X=========X==write====X=========X
+    D1..D8     |D1 D3 D5   D8|        |D1 D2 D3 D5 D7 D8|
+    RL,V_R  ______/~~~~\___________________________________
+    SAE     _________/~~\__________________________________
+    DOUT    ==old==========X==word A0======================
+    V_S     ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\______/~~~~~~~~~
+    WL      ________________________________/~~~~~~~\______
+    SLEEP   ______________________________________/~~~~~~~~
+    READY   ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\__  (falling edge)
+
+Standby
+~~~~~~~
+
+The standby controller runs on the falling edge of CLK. When it samples SLEEP high it drops
+READY, and at the next falling edge, with the access in flight long finished, it holds V_R and
+V_S of every row at VDD and keeps precharge on, so that no bitline current flows through the
+read stacks. When it samples SLEEP low it releases the holds and raises READY at the same edge,
+so the first access starts at the next rising edge. A host on the same clock that lowers SLEEP
+just after a rising edge gets its first read one period plus the read access later (13.1 ns at
+ss_cold). A SLEEP that falls just after a falling edge waits half a period more. A read
+presented together with SLEEP completes before the holds act.
+
+.. list-table:: Standby timing at the falling edges of CLK
+   :header-rows: 1
+
+   * - Falling edge
+     - SLEEP sampled
+     - READY
+     - PCH_HOLD, VS_HOLD, VR_HOLD
+   * - n
+     - 1
+     - falls
+     - low
+   * - n + 1 and later
+     - 1
+     - low
+     - high
+   * - m
+     - 0
+     - rises
+     - fall
+
+RST_N low sets READY high and the holds low at once.
+
+Results
+-------
+
+The tables hold the figures of the sign-off of signoff/sram.toml, one column per corner. The
+corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, resistors and capacitors worst), ff_hot
+(1.32 V, 85 C, best), sf_hot (1.08 V, 85 C) and fs_cold (1.08 V, -40 C). Each read row also
+runs at the other end of the temperature range, which covers ss at 85 C. The device voltage row
+runs at 1.32 V at every corner. The write row runs 20 mismatch samples at ss_cold, sf_hot and
+fs_cold, the sense offset rows 40 samples at every corner.
+
+.. include:: datasheet_results.rst
+
+Two binding rows are missed. The write of 1 at ss_cold misses 2.0 ns in 7 of 20 mismatch
+samples, and 3 of them leave a cell unwritten, because the boosted word line reaches 1.22 to
+1.24 V against the 1.28 V that the slowest cells need (see the cell below). The write at ss,
+1.08 V, 85 C takes 2.174 ns, because the write of 0 waits for V_S to return at D5. Both stand
+in signoff/pending with their attempts, as does the stretch row of standby leakage.
+
+Model
+-----
+
+model/fag9t_model.sv is a timed real-number model of the macro with the same ports and a real
+output I_VDD. It contains the standby controller itself and models the analog path by its
+equations:
+
+- read access = t_clk_start + 3 t_stage + t_sae + t_sense + tau ln(200 mV / split) + t_out,
+  with the split at SAE equal to i_read (SAE - RL) / C_BL,
+- write done at WL + t_cell_write, WL at D2 + t_wl,
+- standby current 256 i_cell(T), i_cell(T) = i_cell(T0) exp(-(Ea / k)(1 / T - 1 / T0)),
+- delays scaled with the supply by the alpha-power law.
+
+The model bench (benches/model.tcl) measures the parameters at each corner on the blocks
+themselves: the control block and timer with the row decoder, column circuits and sense
+amplifiers as loads, the row decoder with the drawn array, 16 sense amplifiers with their output
+loads, one cell in standby at -40 C, the corner's temperature and 85 C, and the timer at 0.9,
+1.0 and 1.1 of the supply. It then runs the model's read in Icarus and a read of the whole macro
+with the extracted array at the same corner, and prints the error of the model's access time.
+The rows "Model read access", "Macro read access" and "Model access error" of the results table
+come from that bench; the limit is 10%.
+
+The model's split is an upper bound, because i_read is taken with RL at VDD and V_R at VSS from
+the start, while the real row lines ramp. It enters the access time only through the logarithm
+of the StrongARM's regeneration, which is why the access agrees to a few per cent.
+
+Records made with the model
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. image:: leakage_vs_temperature.png
+
+.. image:: access_vs_supply.png
+
+Both plots come from ``make model-records``, which runs the model bench at tt, ss_cold and
+ff_hot and sweeps the model with each corner's parameters. They are model figures, not
+transistor runs.
+
+Lowest supply
+~~~~~~~~~~~~~
+
+``make supply-floor`` runs the checkerboard pattern and its inverse on the extracted macro
+below the specified supply, in steps of 0.1 V (transistor runs, netlists of the commit that
+adds the datasheet). Failures are part of the record:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Supply (V)
+     - Bits correct of 512
+   * - tt, 27 C
+     - 1.0
+     - 512 (stretch row pattern_1v0, every CI run)
+   * - tt, 27 C
+     - 0.9
+     - 320
+   * - tt, 27 C
+     - 0.8
+     - 264
+   * - ss_cold, -40 C
+     - 1.0
+     - 512
+   * - ss_cold, -40 C
+     - 0.9
+     - 256
+
+The macro therefore reads and writes correctly down to 1.0 V at both corners, and fails at
+0.9 V at both.
+
+How the cell is sized
+---------------------
+
+The cell has nine transistors. P1 and N1 drive Q, P2 and N2 drive QB, and P2 sources from the
+row's V_S line instead of VDD. N3 connects Q to the single bitline BL and is the only write
+device. N4 with N6 (gate QB) and N5 with N7 (gate Q) are two read stacks from BL and BLB to the
+row's V_R, switched by RL.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - W/L (um)
+     - Reason
+   * - P1, P2
+     - 0.30/0.13
+     - weak pull-ups, so that N3 wins a write of 0 and the V_S dip frees QB
+   * - N1
+     - 0.15/0.13
+     - minimum, so that N3 can lift Q against it in a write of 1
+   * - N2
+     - 0.60/0.13
+     - pulls QB down fast once N3 has lifted Q past Vtn
+   * - N3
+     - 1.50/0.13
+     - the write access, gate on the boosted word line
+   * - N4 to N7
+     - 0.30/0.13
+     - read stacks, sized for the bitline split alone
+
+Write of 0. N3 (1.50/0.13) pulls Q down against P1 (0.30/0.13). The width ratio of 5 and the
+higher mobility of the NMOS make this write easy at every corner. QB can only rise once V_S has
+returned, so the write of 0 completes shortly after D5.
+
+Write of 1 with one NMOS. A single NMOS passes a 1 poorly, and N3 must lift Q against N1 until
+N2 takes over. The cell therefore combines three measures. N1 is of minimum size, a tenth of the
+width of N3. The row's V_S falls while the word line rises, which takes away the pull-up of QB,
+so QB drops towards Q + abs(Vtp) and N1 weakens. The word line is bootstrapped above VDD by a
+capacitor kicked at D3, so N3 drives well above threshold. Probes of one row at ss, -40 C,
+1.08 V showed that no width of N3 writes a 1 with the word line at VDD, while N3 at 1.5 um wrote
+95 of 96 cells at 1.24 V and all at 1.28 V (design notes, write of 1 at ss, -40 C).
+
+V_S as the row write assist. V_S is low only on the row being written, from D1 to D5, and at
+VDD in hold, read and standby. The margin of the assist is the write time against the 2 ns of
+the specification: the slowest of 20 samples took 1.836 ns at sf_hot and 1.445 ns at fs_cold,
+and the nominal write at tt takes about 1.25 ns from WL (model bench, t_cell_write). At ss_cold
+the margin is negative for the slowest samples, which need the word line about 40 to 60 mV
+higher than the boost gives at 1.08 V. A higher boost would pass the 1.56 V held on the row
+decoder's devices at 1.32 V, which is why the row stands open.
+
+Read stacks sized for bitline split. Each read stack of two 0.30/0.13 um devices carries the
+read current i_read (about 61 uA at tt, model bench) onto a bitline of about 35 fF (drawn
+array, precharge, write driver and sense input, model bench). SAE fires two timer stages after
+RL rises, and the smallest split at SAE is 340 mV at ss_cold, -40 C, against the 120 mV of the
+specification and a sense offset sigma of at most 9.6 mV. The read stacks never connect to Q or
+QB through a channel, so a read cannot disturb the cell.
+
+.. image:: bitline_split.png
+
+.. image:: write_waveforms.png
+
+Leakage with subthreshold behaviour. In standby, WL and RL are at VSS, V_S, V_R and both
+bitlines at VDD. The read stacks then have no voltage across them, and a cell leaks through the
+off devices of its two inverters and through N3, whose drain on BL is at VDD. At ff, 85 C a cell
+holding 0 leaks 5.7 nA, of which 3.0 nA flows from BL through N3 into Q, and a cell holding 1
+leaks 2.3 nA (design notes, standby leakage at ff, 85 C). These are subthreshold currents,
+I = I0 exp((Vgs - Vt) / (n kT / q)), which rise steeply with temperature because Vt falls and
+kT / q grows. The model bench fits the cell's leakage between -40 and 85 C to an activation
+energy of about 0.24 eV; a cell leaks about 57 pA at tt, 27 C and 4.0 nA at ff_hot, 85 C, so the
+array's 256 cells draw about 1.0 uA there, against the stretch target of 0.5 uA. A longer NMOS
+leaks more at these lengths in this kit, so the cell keeps minimum-length devices; a
+source-biased array ground that reached 0.42 uA on the schematic array is described in the
+design notes and waits for a drawn array with its own ground.
+
+Layout
+------
+
+.. image:: fag9t_array.png
+
+The cell is drawn once in Magic and tiled 16 x 16, mirrored in both directions, with a strap of
+substrate and well ties above and below the array. The row lines run on Metal3, the bitlines,
+VDD and VSS on Metal2. The array passes the kit's DRC and LVS in signoff/array.toml.

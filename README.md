@@ -11,8 +11,10 @@ in standby.
 
 The macro exists as transistor netlists of its blocks, and the 16 x 16 array is drawn in Magic,
 checked by the kit's DRC and LVS, and extracted with its wiring and coupling capacitance. Every
-testbench of the macro simulates the extracted array with the schematic periphery. The model,
-the controller's flow and the datasheet are not written yet (see signoff/pending).
+testbench of the macro simulates the extracted array with the schematic periphery. A timed
+real-number SystemVerilog model of the macro (model/) takes its parameters from runs of the
+blocks at each corner, and the standby controller has a self-checking testbench around it and
+goes through the kit's OpenROAD flow (flow/). doc/datasheet.rst is the reference manual.
 
 ## Block diagram
 
@@ -109,6 +111,9 @@ The project needs these tools, as installed on the machine it was built on:
   figure against the specification. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF
   OPEN means that everything that failed is listed in signoff/pending.
 - ngspice 45 with the d_cosim library for Icarus (ivlng), Icarus Verilog 13, Tcl 8.6 and make.
+- OpenROAD, OpenSTA and Yosys with the kit's OpenROAD flow scripts under `$FLOW_HOME` (platform
+  ihp-sg13g2), GNU time and PyYAML for the controller's flow.
+- gnuplot, for the datasheet's plots only (`make model-records` and `make waveforms`).
 - Magic 8.3 to draw the array, Netgen and KLayout for signoff's LVS and DRC, and a Python with
   KLayout's module (`$PYTHON_EXE`) for the rule script's tests and the layout figure.
 - The ihp-sg13g2 kit under `$PDK_ROOT`.
@@ -148,6 +153,16 @@ make test
 
 `.ci/run` does the same from a clean checkout and prints signoff/pending.
 
+Records that are too long for CI are make targets, and the datasheet quotes their results:
+
+| Target | What it runs | CPU |
+|---|---|---|
+| `make model-records` | the model bench at tt, ss_cold and ff_hot, then the model's standby current from -40 to 85 C and its read access from 1.00 to 1.32 V, into doc/leakage_vs_temperature.png and doc/access_vs_supply.png | about 13 min |
+| `make waveforms` | the read at ss, 1.08 V, 85 C and the write at ss_cold, rerun with their waveforms, into doc/bitline_split.png and doc/write_waveforms.png | about 8 min |
+| `make supply-floor` | the pattern at tt (0.9 and 0.8 V) and at ss_cold (1.0 and 0.9 V) | about 2.5 h (1.3 h of wall time) |
+
+The first two need gnuplot (Debian package gnuplot-nox), which CI does not install.
+
 ## Layout of the project
 
 | Path | Contents |
@@ -156,10 +171,13 @@ make test
 | layout/ | the Magic script that draws the array |
 | rules/ | the own script that measures LU.b and the wide-line spacing rules on a GDS |
 | rtl/ | the standby controller |
-| benches/ | testbenches, the generator of the top-level ones, the offset search |
+| model/ | the real-number model of the macro and its small testbenches |
+| flow/ | the controller's OpenROAD flow script, its configuration, constraints and timing bench |
+| benches/ | testbenches, the generator of the top-level ones, the offset search, the model bench and the controller's bench |
+| records/ | the scripts behind the records that are too long for CI |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | known-answer tests of the measurements and of the rule script, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
-| doc/ | design review, design notes, the layout figure and its script |
+| doc/ | datasheet, design review, design notes, the figures and the scripts that made them |
 
 ## CI time
 
