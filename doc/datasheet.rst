@@ -158,8 +158,12 @@ fs_cold, the sense offset rows 40 samples at every corner.
 Two binding rows are missed. The write of 1 at ss_cold misses 2.0 ns in 7 of 20 mismatch
 samples, and 3 of them leave a cell unwritten, because the boosted word line reaches 1.22 to
 1.24 V against the 1.28 V that the slowest cells need (see the cell below). The write at ss,
-1.08 V, 85 C takes 2.174 ns, because the write of 0 waits for V_S to return at D5. Both stand
-in signoff/pending with their attempts, as does the stretch row of standby leakage.
+1.08 V, 85 C takes 2.174 ns, because the write of 0 waits for V_S to return at D5. The own row
+on device voltages with an all-ones word also misses, with 1.589 V at ss_cold, 1.32 V against
+1.56 V (under the kit's 1.6 V). All three stand in signoff/pending, as does the stretch row of
+standby leakage. A second boost capacitor switched by a supply monitor, and a write replica that
+ends the V_S dip, met both write rows in runs outside the sign-off but are not built (design
+notes, write of 1 with mismatch, and write of 0 at ss, 1.08 V, 85 C).
 
 Model
 -----
@@ -192,11 +196,18 @@ Records made with the model
 
 .. image:: leakage_vs_temperature.png
 
+Array standby current of the model against temperature at tt (1.2 V), ss_cold (1.08 V) and
+ff_hot (1.32 V).
+
 .. image:: access_vs_supply.png
 
-Both plots come from ``make model-records``, which runs the model bench at tt, ss_cold and
-ff_hot and sweeps the model with each corner's parameters. They are model figures, not
-transistor runs.
+Read access of the model, clock edge to DOUT, against supply at each corner's temperature.
+
+Both plots come from ``make model-records`` (records/model_records.tcl), which runs ``signoff
+sim signoff/sram.toml model --corner CORNER`` at tt, ss_cold and ff_hot on the netlists of the
+commit that adds this datasheet and sweeps the model with each corner's parameters. They are
+model figures, not transistor runs. At ff_hot, 85 C the model gives 1.03 uA, beside the 1.10 uA
+of the leakage bench.
 
 Lowest supply
 ~~~~~~~~~~~~~
@@ -289,7 +300,19 @@ QB through a channel, so a read cannot disturb the cell.
 
 .. image:: bitline_split.png
 
+BL0, BLB0 and SAE in the first read of the read bench at ss, 1.08 V, 85 C, the slowest read,
+with the split at SAE marked.
+
 .. image:: write_waveforms.png
+
+WL and V_S of row 6 and the storage nodes of column 0 (written to 0) and column 1 (written to 1)
+in the write bench at ss, 1.08 V, -40 C, nominal models. The write of 0 completes when V_S
+returns.
+
+Both come from ``make waveforms`` (records/waveforms.tcl), which reruns the decks of ``signoff sim
+signoff/sram.toml read --corner ss_cold --at temp=85`` and ``write --corner ss_cold --samples 0``
+with their waveforms written out, on the netlists of the commit that adds this datasheet
+(extracted array).
 
 Leakage with subthreshold behaviour. In standby, WL and RL are at VSS, V_S, V_R and both
 bitlines at VDD. The read stacks then have no voltage across them, and a cell leaks through the
@@ -308,6 +331,8 @@ Layout
 ------
 
 .. image:: fag9t_array.png
+
+The drawn array and one cell, rendered from the built GDS by doc/plot_layout.py.
 
 The cell is drawn once in Magic and tiled 16 x 16, mirrored in both directions, with a strap of
 substrate and well ties above and below the array. The row lines run on Metal3, the bitlines,

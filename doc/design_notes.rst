@@ -564,7 +564,11 @@ The pattern alone, which the specification asks for at every corner and at 1.0 V
 In the CI run of commit b9db13a the whole ``.ci/run`` took 5,017 s on 8 cores, and
 signoff/sram.toml 464 CPU minutes. The 45 minutes and 240 CPU minutes are therefore missed, and
 ci_cpu_budget stays in signoff/pending with these figures. The pattern at 1.0 V, a stretch row,
-only starts when a core frees, which adds about 40 minutes of wall time at the end.
+only starts when a core frees, which adds about 40 minutes of wall time at the end. The CI run of
+commit ca70603, which adds the model bench (five runs of about 7 CPU minutes), the all-ones
+write, the controller's bench and flow, and a second planted circuit fault (ten more reads),
+took 6,277 s and 527 CPU minutes for the whole ``.ci/run``, and 6,148 s and 523 CPU minutes for
+signoff/sram.toml.
 
 Write of 1 with mismatch at ss_cold
 -----------------------------------
@@ -591,10 +595,53 @@ Attempts, each rerun from the deck of the failing samples with one change:
    sample 5 wrote in 1.710 ns. At 1.32 V this boost would pass the 1.56 V of the oxide row by
    about 50 mV, so it is not a fix.
 
-A boost whose level does not follow VDD (a kick from a reference level, or a clamp that acts
-below 1.5 V at 1.32 V), or a cell whose write of 1 needs less boost (a wider P1 against the
-minimum N1, or less coupling from the word line to QB in the drawn cell), is not built. The row
-stands in signoff/pending with these figures.
+3. A second boost capacitor of 3.2 um square, kicked together with XCB only while a supply
+   monitor reads a low supply. Two equal long PMOS diodes halve VDD, and a 0.60/0.13 um NMOS
+   compares the half with its threshold. A DC sweep of the monitor alone puts its trip at 1.20 V
+   at ss, -40 C and at most 1.14 V at the other corners, and it draws 1 to 4.4 uA, which no
+   bench measures. WL reached 1.31 to 1.33 V at ss_cold, and samples 5, 15, 17 and 1 wrote in
+   1.710, 1.755, 1.748 and 1.708 ns (ngspice on the sample decks of the CI run of commit
+   b9db13a with the change, the added devices placed at the end of the macro so that every
+   other device keeps its mismatch draw; a deck with two unconnected gates added this way
+   reproduced sample 5 exactly). oxide_v at 1.32 V fell to 1.524 V (ss_cold) and 1.502 V
+   (ff_hot), because the idle capacitor loads the rail, and the ff, 1.32 V, 85 C crossing with
+   the capacitors at wcs gave 1.510 V. At 1.08 V where the monitor stays off, WL came out
+   10 to 17 mV lower at fs_cold and sf_hot.
+
+Attempt 3 meets the row on the samples that failed. It is not built here: it is a change of the
+architecture (a supply monitor in the row decoder) that wants its own review, its static
+current adds to the standby current, and the 20-sample run with it and the write replica below
+(``signoff sim signoff/sram.toml write --corner ss_cold`` on a scratch copy) wrote 18 samples in
+1.742 to 1.850 ns while two stopped with a time step too small at the kick under the CI solver
+settings (both finished with gear steps, in 1.782 and 1.808 ns). The read, pattern, wake, power
+and leakage benches were not run with it. The row stands in signoff/pending with these figures.
+
+Write of 0 at ss, 1.08 V, 85 C
+------------------------------
+
+At this crossing V_S returns 0.69 ns after D5, 0.43 ns of it in the control gates and 0.26 ns
+in the row driver, and the write of 0 ends 0.27 ns later. The timer is 35% slower here than at
+ss, -40 C, where the write of 1 with mismatch wants the dip as long as it is, so a return that is
+earlier at both temperatures trades one row against the other. Figures come from ``signoff sim
+signoff/sram.toml write --corner ss_cold --samples 0`` on scratch copies with one change each,
+and from ngspice on samples 1, 5, 15 and 17 of the CI run of commit b9db13a with the same change.
+
+1. The stage from D4 to D5 at minimum length (pull-down 0.30/0.13 um). The write took 2.009 ns
+   at 85 C, and sample 1 at ss_cold went from 1.997 to 2.036 ns. Not kept.
+2. VSEN ended through one gate, NOR(D5, NAND3(WRITE, D1, VSHB)), which gave 2.044 ns, since the
+   NOR's edge slowed the row driver. With a NOR2 ahead of the VSEN buffer and XPV2 at 1.2 um it
+   gave 1.996 ns, 4 ps inside the limit, and sample 1 took 2.035 ns. Not kept.
+3. A write replica in the row decoder: the array cell with N3 at 0.60 um and its gate on the
+   boost rail, which writes a 1 from the kick. The rows take VSEN gated by its flipped Q, so the
+   dip ends once the replica has written or at D5, whichever is first. The write took 1.798 ns
+   at 85 C and 1.769 ns at ss_cold (1.715 ns before), sample 1 1.924 ns, sf_hot 1.260 ns and
+   fs_cold 1.447 ns, and oxide_v at 1.32 V was 1.534 V (ss_cold) and 1.494 V (ff_hot). At
+   ss, -40 C the replica's Q rests 0.1 to 0.2 V under its detector's trip, so a replica that
+   mismatch makes stronger could end the dip early there; this was not sampled.
+
+Attempt 3 meets the row nominally. It is an architecture change (a replica timing path beside
+the timer) that wants its own review and a whole sign-off, which were not made, so it is not
+built and the row stands in signoff/pending with 2.174 ns.
 
 Model bench
 -----------

@@ -63,11 +63,12 @@ goes through the kit's OpenROAD flow (flow/). doc/datasheet.rst is the reference
 
 ## Results
 
-The table below is signoff's spec/table.md of the CI run on a clean clone of commit b9db13a
-(2026-12-25, `.ci/run`, ending SIGNOFF OPEN). Every figure comes from the extracted array with
-its wiring and coupling capacitance, driven by the schematic netlists of the periphery. An
-earlier run, of commit 1443c85, lost the power run and one offset sample (design notes,
-simulator settings and sense-amplifier kickback).
+The table below is signoff's spec/table.md of the CI run on a clean clone of commit ca70603
+(2026-12-25, `.ci/run`, ending SIGNOFF OPEN). Every transistor figure comes from the extracted
+array with its wiring and coupling capacitance, driven by the schematic netlists of the
+periphery; signoff calls this "on the schematic" because the periphery has no layout. The model
+row compares the real-number model with a read of that macro at each corner, and the controller
+rows come from Icarus and the kit's OpenROAD flow.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -81,27 +82,30 @@ simulator settings and sense-amplifier kickback).
 | Average power at 100 MHz, reads and writes alternating | at most 500 | 424.53 | uW | tt | 424.53 | 424.53 | met on the schematic |
 | Array standby leakage, fast corner, 85 C | at most 0.5 | 1.1028 | uA | ff_hot | 1.1028 | 1.1028 | missed on the schematic (stretch) |
 | Checkerboard and its inverse at 1.0 V, typical corner | at least 512 | 512 | bits | tt vdd=1.0 | 512 | 512 | met on the schematic (stretch) |
-| Model read access against the extracted macro, absolute error | at most 10 |  | % |  |  |  | not measured |
-| Standby controller, self-checking bench around the model | at most 0 |  |  |  |  |  | not measured |
-| Standby controller outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
-| Standby controller setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Standby controller hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Standby controller routed with no violation | at most 0 |  |  |  |  |  | not measured |
+| Model read access against the extracted macro, absolute error | at most 10 | 1.72 | % | tt | 0.75 | 1.72 | met on the schematic |
+| Standby controller, self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Standby controller outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Standby controller setup slack, slow and fast corners, 5% derate | at least 0 | 2.8124 | ns | tt | 2.8124 | 2.8124 | met |
+| Standby controller hold slack, slow and fast corners, 5% derate | at least 0 | 0.1655 | ns | tt | 0.1655 | 0.1655 | met |
+| Standby controller routed with no violation | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Cells whose Q or QB differs from the stored word after standby and the first read, of 256 | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
 | Correct DOUT bits of a read presented together with SLEEP | at least 16 | 16 | bits | tt | 16 | 16 | met on the schematic |
 | Largest voltage across two terminals of a row-decoder device or a written N3, 40 mV under the 1.6 V limit of the kit's lv MOS | at most 1.56 | 1.5423 | V | ss_cold vdd=1.32 | 1.5061 | 1.5423 | met on the schematic |
+| Largest voltage across two terminals of a row-decoder device or a written N3 when a row of zeros takes all ones | at most 1.56 | 1.5893 | V | ss_cold vdd=1.32 | 1.5002 | 1.5893 | missed on the schematic |
 | Cells of the written row that end with the wrong value | at most 0 | 0 | cells | tt | 0 | 0 | met on the schematic |
 | Largest bump on a storage node of the rows beside the written row, of VDD | at most 10 | 4.2626 | % | ff_hot | 3.6862 | 4.2626 | met on the schematic |
 | Write driver released after the word line is below 10% of VDD | at least 0 | 0.38041 | ns | ff_hot | 0.38041 | 0.54397 | met on the schematic |
 | Sense-amplifier trip point on one column, largest magnitude of 40 samples | at most 60 | 24.673 | mV | ff_hot sample 9 | 0.0075 | 24.673 | met on the schematic |
 | Write of 0 and of 1 from WL rising at ss, 1.08 V, 85 C, nominal models | at most 2 | 2.1745 | ns | ss_cold temp=85 | 2.1745 | 2.1745 | missed on the schematic |
 
-Rows that are missed stand in signoff/pending with their reasons: the write of 1 at ss_cold
-with mismatch (design notes, write of 1 with mismatch), the write at ss, 1.08 V, 85 C (design
-notes, corners at their crossings), and the rows of the model and the standby controller's flow,
-which are not built yet. The array alone (signoff/array.toml) passes DRC in the kit's KLayout
-deck, LVS and its standby bench, and the own rule script finds every N+ area within 17.3 um of a
-substrate tie and no wide-line spacing violation.
+Rows that are missed stand in signoff/pending with their reasons and attempts: the write of 1
+at ss_cold with mismatch (design notes, write of 1 with mismatch), the write at ss, 1.08 V, 85 C
+(design notes, write of 0 at ss, 1.08 V, 85 C), and the device voltages with an all-ones word
+(design notes, word line with all ones). The array alone (signoff/array.toml) passes DRC in the
+kit's KLayout deck, LVS and its standby bench, and the own rule script finds every N+ area
+within 17.3 um of a substrate tie and no wide-line spacing violation. The three planted faults
+of signoff/sram.toml and the layout fault of signoff/array.toml were all caught. The datasheet
+(doc/datasheet.rst) gives the figures of the same run per corner.
 
 ## Tools
 
@@ -182,16 +186,18 @@ The first two need gnuplot (Debian package gnuplot-nox), which CI does not insta
 ## CI time
 
 `make test` runs the own tests, the own rule script and `signoff run` on each configuration.
-In the CI run of commit b9db13a on a machine of 8 cores, the whole `.ci/run` took 5,017 s
-(about 84 minutes), `make test` 5,015 s, and the configurations took:
+In the CI run of commit ca70603 on a machine of 8 cores, the whole `.ci/run` took 6,277 s
+(about 105 minutes) and 527 CPU minutes, `make test` 6,276 s, and the configurations took:
 
 | Configuration | Wall (s) | CPU (min) |
 |---|---|---|
-| signoff/array.toml | 55 | 2.8 |
-| signoff/sram.toml | 4,871 | 464 |
+| signoff/array.toml | 58 | 2.9 |
+| signoff/sram.toml | 6,148 | 523 |
 
 About 4.5 CPU hours of signoff/sram.toml are the six pattern runs, and the last of them (the
-stretch row at 1.0 V) starts only when a core frees, after about 48 minutes. The budget of 45
-minutes and 240 CPU minutes is therefore missed, and ci_cpu_budget stands in signoff/pending.
-On a machine of 2 cores the same run would take about 4 hours. The CPU time of one run of each
-bench and the attempts made are in the design notes (cost of a sign-off).
+stretch row at 1.0 V) starts only when a core frees. The model bench adds about 35 CPU minutes
+and the second planted circuit fault about 27. The budget of 45 minutes and 240 CPU minutes is
+therefore missed, and ci_cpu_budget stands in signoff/pending. On a machine of 2 cores the same
+run would take about 4.5 hours, past the 120 minutes after which a run does not land. The CPU
+time of one run of each bench and the attempts made are in the design notes (cost of a
+sign-off).
