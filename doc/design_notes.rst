@@ -727,6 +727,20 @@ signoff/pending. The boost rail follows VDD, and its level is set for the write 
 1.08 V, which already misses with mismatch; a smaller boost capacitor would trade one row for the
 other (design notes, corners at their crossings, and write of 1 with mismatch).
 
+Three changes that mended the oxide case at ff, 1.32 V, 85 C with the capacitors at wcs were
+tried on it, each on a scratch copy of the project at commit ca70603 (``signoff sim
+signoff/sram.toml write_ones --corner ss_cold --at vdd=1.32 --samples 0``):
+
+1. A boost capacitor of 4.75 um square instead of 4.8 um: 1.5849 V, WL peak 1.558 V.
+2. A stronger KB inverter (0.60/0.30 um instead of 0.30/0.15 um): 1.5884 V, WL peak 1.562 V.
+3. The second boost capacitor switched by the supply monitor (write of 1 with mismatch, attempt
+   3), whose idle capacitor loads the rail at 1.32 V: 1.5663 V, WL peak 1.538 V.
+
+Every cell was written in each. None reaches 1.56 V, and the first two lower the boost that the
+write of 1 at ss_cold already lacks. A boost whose level is limited at high supply by more than
+the loading of an idle capacitor is needed, and is not built. The row stays missed with 1.589 V
+(1.566 V the best reached).
+
 Standby leakage at ff, 85 C
 ---------------------------
 
