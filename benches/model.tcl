@@ -50,6 +50,52 @@ proc bit {word index} { return [expr {($word >> $index) & 1}] }
 
 proc ns {value} { return [format %.4fn $value] }
 
+proc level {value} { return [expr {$value ? "{vdd}" : 0}] }
+
+# the row decoder, the column circuits and the 16 sense amplifiers with their estimated wires,
+# around the drawn array where asked
+proc periphery {with_array} {
+    global bits rows
+    set text "xwrowdec ra0 ra1 ra2 ra3 rden vsen wlen 0 fag9t_rowdec_wires\n"
+    append text "xwcolio pchoff wen [nodes wd%d $bits] 0 fag9t_colio_wires\n"
+    append text "xwsense sae 0 fag9t_sense_wires\n"
+    append text "xrowdec ra0 ra1 ra2 ra3 rden vsen wlen kicken [nodes wl%d $rows] [nodes rl%d $rows]"
+    append text " [nodes vs%d $rows] [nodes vr%d $rows] vdd 0 fag9t_rowdec\n"
+    if {$with_array} {
+        append text "xarray [nodes bl%d $bits] [nodes blb%d $bits] [nodes wl%d $rows] [nodes rl%d $rows]"
+        append text " [nodes vs%d $rows] [nodes vr%d $rows] vdd 0 fag9t_array\n"
+    }
+    append text "xcolio [nodes bl%d $bits] [nodes blb%d $bits] [nodes wd%d $bits] pchoff wen vdd 0 fag9t_colio\n"
+    for {set b 0} {$b < $bits} {incr b} {
+        append text "xsense$b bl$b blb$b sae dout$b vdd 0 fag9t_sense\n"
+    }
+    return $text
+}
+
+# each DOUT loaded by a kit buffer and its wire, as in the top-level benches
+proc dout_loads {supply} {
+    global bits
+    set text ""
+    for {set b 0} {$b < $bits} {incr b} {
+        append text "xload$b load$b dout$b $supply 0 sg13g2_buf_1\nc_dout$b dout$b 0 5f\n"
+    }
+    return $text
+}
+
+# initial conditions of every cell of the array at path, rows given as {row word}, others 0
+proc stored_words {path words} {
+    global bits rows
+    set text ""
+    for {set r 0} {$r < $rows} {incr r} {
+        set stored [expr {[dict exists $words $r] ? [dict get $words $r] : 0}]
+        for {set b 0} {$b < $bits} {incr b} {
+            set value [bit $stored $b]
+            append text ".ic v($path.xr${r}c${b}_q)=[level $value] v($path.xr${r}c${b}_qb)=[level [expr {!$value}]]\n"
+        }
+    }
+    return $text
+}
+
 # a deck with the corner's header (its temperature replaced where asked) and the netlist
 proc deck_head {title {temperature ""}} {
     global header env root
@@ -130,15 +176,7 @@ append deck " d1 d2 d3 d5 d6 d7 d8 start ra0 ra1 ra2 ra3 [nodes wd%d $bits] rden
 append deck " sae wen pchoff vdd 0 fag9t_ctrl\n"
 append deck "xtimer start d1 d2 d3 d4 d5 d6 d7 d8 vdd 0 fag9t_timer\n"
 append deck "xwctrl start d1 d2 d3 d4 d5 d6 d7 d8 0 fag9t_ctrl_wires\n"
-append deck "xwrowdec ra0 ra1 ra2 ra3 rden vsen wlen 0 fag9t_rowdec_wires\n"
-append deck "xwcolio pchoff wen [nodes wd%d $bits] 0 fag9t_colio_wires\n"
-append deck "xwsense sae 0 fag9t_sense_wires\n"
-append deck "xrowdec ra0 ra1 ra2 ra3 rden vsen wlen kicken [nodes wl%d $rows] [nodes rl%d $rows]"
-append deck " [nodes vs%d $rows] [nodes vr%d $rows] vdd 0 fag9t_rowdec\n"
-append deck "xcolio [nodes bl%d $bits] [nodes blb%d $bits] [nodes wd%d $bits] pchoff wen vdd 0 fag9t_colio\n"
-for {set b 0} {$b < $bits} {incr b} {
-    append deck "xsense$b bl$b blb$b sae dout$b vdd 0 fag9t_sense\n"
-}
+append deck [periphery 0]
 set taps {start d1 d2 d3 d4 d5 d6 d7 d8}
 append deck ".save v(clk) [join [lmap tap [concat $taps {rden sae vsen wlen kicken wen pchoff}] {string cat v( $tap )}]]\n"
 append deck ".tran 100p 22n uic\n.control\nrun\nlet half = 0.5 * $vdd\n"
@@ -221,28 +259,12 @@ for {set b 0} {$b < $bits} {incr b} {
     }
     append deck "xb_wd$b wd$b wd${b}_in vdd 0 sg13g2_buf_1\n"
 }
-append deck "xwrowdec ra0 ra1 ra2 ra3 rden vsen wlen 0 fag9t_rowdec_wires\n"
-append deck "xwcolio pchoff wen [nodes wd%d $bits] 0 fag9t_colio_wires\n"
-append deck "xwsense sae 0 fag9t_sense_wires\n"
-append deck "xrowdec ra0 ra1 ra2 ra3 rden vsen wlen kicken [nodes wl%d $rows] [nodes rl%d $rows]"
-append deck " [nodes vs%d $rows] [nodes vr%d $rows] vdd 0 fag9t_rowdec\n"
-append deck "xarray [nodes bl%d $bits] [nodes blb%d $bits] [nodes wl%d $rows] [nodes rl%d $rows]"
-append deck " [nodes vs%d $rows] [nodes vr%d $rows] vdd 0 fag9t_array\n"
-append deck "xcolio [nodes bl%d $bits] [nodes blb%d $bits] [nodes wd%d $bits] pchoff wen vdd 0 fag9t_colio\n"
-for {set b 0} {$b < $bits} {incr b} {
-    append deck "xsense$b bl$b blb$b sae dout$b vdd 0 fag9t_sense\n"
-    append deck "xload$b load$b dout$b vdd 0 sg13g2_buf_1\nc_dout$b dout$b 0 5f\n"
-}
+append deck [periphery 1]
+append deck [dout_loads vdd]
 append deck "i_line bl0 0 pwl(0 0 25.5n 0 25.6n 10u 28.4n 10u 28.5n 0)\n"
 # row 0 holds the inverse of the word, every other row 0
+append deck [stored_words xarray [list 0 [expr {$word ^ 0xffff}]]]
 set cells {}
-for {set r 0} {$r < $rows} {incr r} {
-    for {set b 0} {$b < $bits} {incr b} {
-        set value [expr {$r == 0 ? 1 - [bit $word $b] : 0}]
-        append deck ".ic v(xarray.xr${r}c${b}_q)=[expr {$value ? {{vdd}} : 0}]"
-        append deck " v(xarray.xr${r}c${b}_qb)=[expr {$value ? 0 : {{vdd}}}]\n"
-    }
-}
 for {set b 0} {$b < $bits} {incr b} { lappend cells v(xarray.xr0c${b}_q) v(xarray.xr0c${b}_qb) }
 append deck ".save v(rden) v(wlen) v(rl0) v(wl0) v(bl0) [join $cells]\n"
 append deck ".tran 100p 29n uic\n.control\nrun\nlet half = 0.5 * $vdd\n"
@@ -283,8 +305,8 @@ for {set b 0} {$b < $bits} {incr b} {
     append deck "r_bl$b bl_s bl$b 100\nc_bl$b bl$b 0 [format %.1ff $c_bl]\n"
     append deck "r_blb$b blb_s blb$b 100\nc_blb$b blb$b 0 [format %.1ff $c_bl]\n"
     append deck "xsense$b bl$b blb$b sae dout$b vdd 0 fag9t_sense\n"
-    append deck "xload$b load$b dout$b vdd 0 sg13g2_buf_1\nc_dout$b dout$b 0 5f\n"
 }
+append deck [dout_loads vdd]
 append deck ".ic v(xsense0.q)={vdd} v(xsense0.qb)=0\n"
 append deck ".save v(sae) v(xsense0.set) v(xsense0.reset) v(dout0)\n"
 append deck ".tran 50p 20n uic\n.control\nrun\nlet half = 0.5 * $vdd\n"
@@ -401,23 +423,13 @@ for {set b 0} {$b < $bits} {incr b} { append deck "r_din$b din$b 0 200\n" }
 append deck "r_sleep sleep 0 200\n"
 append deck "v_rst_n rst_n_s 0 pwl(0 {vdd} 0.5n {vdd} 0.6n 0 1.5n 0 1.6n {vdd})\nr_rst_n rst_n_s rst_n 200\n"
 append deck "xtop clk en we a0 a1 a2 a3 [nodes din%d $bits] [nodes dout%d $bits] sleep rst_n ready vdd 0 fag9t_top\n"
-for {set b 0} {$b < $bits} {incr b} {
-    append deck "xload$b load$b dout$b vdd_load 0 sg13g2_buf_1\nc_dout$b dout$b 0 5f\n"
-}
+append deck [dout_loads vdd_load]
 append deck "xload_ready load_ready ready vdd_load 0 sg13g2_buf_1\nc_ready ready 0 5f\n"
-for {set r 0} {$r < $rows} {incr r} {
-    set stored [expr {[dict exists $words $r] ? [dict get $words $r] : 0}]
-    for {set b 0} {$b < $bits} {incr b} {
-        set value [bit $stored $b]
-        append deck ".ic v(xtop.xmacro.xarray.xr${r}c${b}_q)=[expr {$value ? {{vdd}} : 0}]"
-        append deck " v(xtop.xmacro.xarray.xr${r}c${b}_qb)=[expr {$value ? 0 : {{vdd}}}]\n"
-    }
-}
+append deck [stored_words xtop.xmacro.xarray $words]
 # the output latches start at the inverse of the first word, so every bit of both reads moves
 for {set b 0} {$b < $bits} {incr b} {
     set value [expr {1 - [bit [dict get $words 0] $b]}]
-    append deck ".ic v(xtop.xmacro.xsense$b.q)=[expr {$value ? {{vdd}} : 0}]"
-    append deck " v(xtop.xmacro.xsense$b.qb)=[expr {$value ? 0 : {{vdd}}}]\n"
+    append deck ".ic v(xtop.xmacro.xsense$b.q)=[level $value] v(xtop.xmacro.xsense$b.qb)=[level [expr {!$value}]]\n"
 }
 append deck ".save v(clk) [nodes v(dout%d) $bits]\n"
 append deck ".tran 100p 31n uic\n.control\nrun\nlet half = 0.5 * $vdd\nlet access = 0\nlet wrong = 0\n"

@@ -118,7 +118,7 @@ V_S of every row at VDD and keeps precharge on, so that no bitline current flows
 read stacks. When it samples SLEEP low it releases the holds and raises READY at the same edge,
 so the first access starts at the next rising edge. A host on the same clock that lowers SLEEP
 just after a rising edge gets its first read one period plus the read access later (13.1 ns at
-ss_cold). A SLEEP that falls just after a falling edge waits half a period more. A read
+ss_cold in the CI run of commit ca70603). A SLEEP that falls just after a falling edge waits half a period more. A read
 presented together with SLEEP completes before the holds act.
 
 .. list-table:: Standby timing at the falling edges of CLK
@@ -155,7 +155,7 @@ fs_cold, the sense offset rows 40 samples at every corner.
 
 .. include:: datasheet_results.rst
 
-Two binding rows are missed. The write of 1 at ss_cold misses 2.0 ns in 7 of 20 mismatch
+In that run two binding rows are missed. The write of 1 at ss_cold misses 2.0 ns in 7 of 20 mismatch
 samples, and 3 of them leave a cell unwritten, because the boosted word line reaches 1.22 to
 1.24 V against the 1.28 V that the slowest cells need (see the cell below). The write at ss,
 1.08 V, 85 C takes 2.174 ns, because the write of 0 waits for V_S to return at D5. The own row
@@ -204,8 +204,8 @@ ff_hot (1.32 V).
 Read access of the model, clock edge to DOUT, against supply at each corner's temperature.
 
 Both plots come from ``make model-records`` (records/model_records.tcl), which runs ``signoff
-sim signoff/sram.toml model --corner CORNER`` at tt, ss_cold and ff_hot on the netlists of the
-commit that adds this datasheet and sweeps the model with each corner's parameters. They are
+sim signoff/sram.toml model --corner CORNER`` at tt, ss_cold and ff_hot on the netlists of
+commit ca70603 and sweeps the model with each corner's parameters. They are
 model figures, not transistor runs. At ff_hot, 85 C the model gives 1.03 uA, beside the 1.10 uA
 of the leakage bench.
 
@@ -213,8 +213,8 @@ Lowest supply
 ~~~~~~~~~~~~~
 
 ``make supply-floor`` runs the checkerboard pattern and its inverse on the extracted macro
-below the specified supply, in steps of 0.1 V (transistor runs, netlists of the commit that
-adds the datasheet). Failures are part of the record:
+below the specified supply, in steps of 0.1 V (transistor runs, netlists of commit ca70603).
+Failures are part of the record:
 
 .. list-table::
    :header-rows: 1
@@ -285,16 +285,17 @@ capacitor kicked at D3, so N3 drives well above threshold. Probes of one row at 
 
 V_S as the row write assist. V_S is low only on the row being written, from D1 to D5, and at
 VDD in hold, read and standby. The margin of the assist is the write time against the 2 ns of
-the specification: the slowest of 20 samples took 1.836 ns at sf_hot and 1.445 ns at fs_cold,
-and the nominal write at tt takes about 1.25 ns from WL (model bench, t_cell_write). At ss_cold
+the specification: in the CI run of commit ca70603 the slowest of 20 samples took 1.836 ns at
+sf_hot and 1.445 ns at fs_cold, and the model bench of that run puts the nominal write at tt at
+about 1.25 ns from WL (t_cell_write). At ss_cold
 the margin is negative for the slowest samples, which need the word line about 40 to 60 mV
 higher than the boost gives at 1.08 V. A higher boost would pass the 1.56 V held on the row
 decoder's devices at 1.32 V, which is why the row stands open.
 
 Read stacks sized for bitline split. Each read stack of two 0.30/0.13 um devices carries the
-read current i_read (about 61 uA at tt, model bench) onto a bitline of about 35 fF (drawn
-array, precharge, write driver and sense input, model bench). SAE fires two timer stages after
-RL rises, and the smallest split at SAE is 340 mV at ss_cold, -40 C, against the 120 mV of the
+read current i_read (about 61 uA at tt) onto a bitline of about 35 fF (drawn array, precharge,
+write driver and sense input), both from the model bench of the CI run of commit ca70603. SAE fires two timer stages after
+RL rises, and in that run the smallest split at SAE is 340 mV at ss_cold, -40 C, against the 120 mV of the
 specification and a sense offset sigma of at most 9.6 mV. The read stacks never connect to Q or
 QB through a channel, so a read cannot disturb the cell.
 
@@ -311,7 +312,7 @@ returns.
 
 Both come from ``make waveforms`` (records/waveforms.tcl), which reruns the decks of ``signoff sim
 signoff/sram.toml read --corner ss_cold --at temp=85`` and ``write --corner ss_cold --samples 0``
-with their waveforms written out, on the netlists of the commit that adds this datasheet
+with their waveforms written out, on the netlists of commit ca70603
 (extracted array).
 
 Leakage with subthreshold behaviour. In standby, WL and RL are at VSS, V_S, V_R and both
@@ -321,8 +322,9 @@ holding 0 leaks 5.7 nA, of which 3.0 nA flows from BL through N3 into Q, and a c
 leaks 2.3 nA (design notes, standby leakage at ff, 85 C). These are subthreshold currents,
 I = I0 exp((Vgs - Vt) / (n kT / q)), which rise steeply with temperature because Vt falls and
 kT / q grows. The model bench fits the cell's leakage between -40 and 85 C to an activation
-energy of about 0.24 eV; a cell leaks about 57 pA at tt, 27 C and 4.0 nA at ff_hot, 85 C, so the
-array's 256 cells draw about 1.0 uA there, against the stretch target of 0.5 uA. A longer NMOS
+energy of about 0.24 eV; in the CI run of commit ca70603 a cell leaks about 57 pA at tt, 27 C
+and 4.0 nA at ff_hot, 85 C, so the array's 256 cells draw about 1.0 uA there (1.10 uA in the
+leakage bench of the same run), against the stretch target of 0.5 uA. A longer NMOS
 leaks more at these lengths in this kit, so the cell keeps minimum-length devices; a
 source-biased array ground that reached 0.42 uA on the schematic array is described in the
 design notes and waits for a drawn array with its own ground.

@@ -663,6 +663,13 @@ netlists of this commit):
   charged the inner nodes of the read stacks at 5 ns. From its operating point the same cell
   leaks 0.7 to 1.8 pA, so the cell run starts from its operating point.
 
+The planted fault timer_pull_down_long first drew the pull-down 10 um long. Every access then
+overlapped the next cycle, and the model bench stopped at tt instead of moving its figure. At
+2 um the model's access at tt moved from 2.446 to 3.523 ns (the macro's from 2.489 to 3.569 ns),
+and the read at ss_cold overlaps the next cycle, which fails read_access (``signoff sim
+signoff/sram.toml read model --corner tt,ss_cold`` on a patched copy; the fault check of the CI
+run of commit ca70603 caught it).
+
 Standby controller
 ------------------
 
@@ -721,11 +728,15 @@ word line peaked higher than with the checkerboard, and at ss_cold it passed the
      - 1.502
      - 1.533
 
-Every cell was written, in at most 0.48 ns. The 1.589 V stays under the kit's 1.6 V but not under
-the 40 mV margin of the own row, which now runs in CI as word_line_oxide_all_ones and stands in
+Every cell was written, in at most 0.48 ns. The 1.589 V stays under the kit's 1.6 V but not
+under the 40 mV margin of the own row, which now runs in CI as word_line_oxide_all_ones and stands in
 signoff/pending. The boost rail follows VDD, and its level is set for the write of 1 at ss_cold,
 1.08 V, which already misses with mismatch; a smaller boost capacitor would trade one row for the
 other (design notes, corners at their crossings, and write of 1 with mismatch).
+
+The first cut of the generator wrote the write deck before write_ones, which left the all-ones
+words in the variables that tests/bench_measure_test.tcl reads from it, and eight write cases of
+that test failed. The write deck is now written last.
 
 Three changes that mended the oxide case at ff, 1.32 V, 85 C with the capacitors at wcs were
 tried on it, each on a scratch copy of the project at commit ca70603 (``signoff sim
