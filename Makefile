@@ -5,12 +5,12 @@ MAGIC    ?= magic
 BUILD    := build
 
 RTL     := rtl/fag9t_standby.sv
-BENCHES := $(addprefix benches/,pattern.sp read.sp write.sp write_ones.sp wake.sp power.sp leakage.sp)
+BENCHES := $(addprefix benches/,pattern.sp read.sp write.sp write_ones.sp write_sigma.sp wake.sp power.sp leakage.sp)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all check test clean
 
-all: $(BUILD)/rtl/fag9t_standby.vvp spice/fag9t_array.sp $(BENCHES) benches/array_leakage.sp \
+all: $(BUILD)/rtl/fag9t_standby.vvp spice/fag9t_array.sp $(BENCHES) benches/array_leakage.sp benches/hold_margin.sp \
      $(BUILD)/layout/fag9t_array.gds
 
 # ivlng.vpi drives the first top-level module that it finds, so the top is named
@@ -27,6 +27,9 @@ $(BENCHES) &: benches/gen_benches.tcl spice/fag9t_top.sp spice/fag9t_macro.sp sp
 	$(TCLSH) $<
 
 benches/array_leakage.sp: benches/gen_array_leakage.tcl
+	$(TCLSH) $<
+
+benches/hold_margin.sp: benches/gen_hold_margin.tcl spice/fag9t_cell.sp
 	$(TCLSH) $<
 
 # the array's layout; Magic exits 0 after a script error, so the recipe wants the script's

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# writes the top-level testbenches benches/{pattern,read,write,write_ones,wake,power}.sp
+# writes the top-level testbenches benches/{pattern,read,write,write_ones,write_sigma,wake,power,leakage}.sp
 
 set period 10.0
 set first_edge 5.0
@@ -336,45 +336,54 @@ print access_ns split_mv wrong_bits
 "
 write_file read.sp $text
 
-# write: a row holding a checkerboard takes its inverse, so every cell flips and half of them
-# write 0, between neighbouring rows that hold the same checkerboard. At fast corners the dip of
-# VS alone can flip a cell to 1 before WL rises, which counts as no time after WL. An idle cycle at address 9
-# comes first, so that every address bit flips and both inputs of the old row's select gates fall.
-# write_ones: the same write into a row that holds 0 everywhere, with all ones, because the word
-# line then peaks highest at 1.32 V; its device voltages are held by their own row. The write
-# deck comes last, because tests/bench_measure_test.tcl reads its words from this script.
-foreach {deck_name old_word} {write_ones 0x0000 write 0x5555} {
-set row 6
-set write_row $row
-set new_word [inverse $old_word]
-set cycles [list {0 0 9 0} [list 1 1 $row $new_word]]
-set write_edge [edge_time 1]
-set initial [lrepeat $rows $old_word]
-set neighbours [list [expr {$row - 1}] [expr {$row + 1}]]
-# WEN falls 7.0 ns after the edge at ss, 85 C, 1.08 V, the slowest crossing
-set stop [expr {$write_edge + 8}]
-set subckts [read_subckts [lmap file {fag9t_top fag9t_macro fag9t_rowdec fag9t_array fag9t_cell} {
-    file join $here .. spice $file.sp
-}]]
-set top_nodes {clk en we a0 a1 a2 a3}
-for {set b 0} {$b < $bits} {incr b} { lappend top_nodes din$b }
-for {set b 0} {$b < $bits} {incr b} { lappend top_nodes dout$b }
-lappend top_nodes sleep rst_n ready vdd 0
-set stressed {}
-foreach device [mos_devices $subckts fag9t_top xtop $top_nodes] {
-    set path [lindex $device 0]
-    if {[string match xtop.xmacro.xrowdec.* $path] || [string match xtop.xmacro.xarray.xr${row}c*.xn3 $path]} {
-        lappend stressed $device
+# write decks: after an idle cycle, each write replaces a whole row, and every address bit
+# flips from the cycle before, so that both inputs of the old row's select gates fall. A cell
+# that flips before WL rises (the dip of VS alone can write a 1 at fast corners) counts as no
+# time after WL, and a cell still wrong at the end counts as written then.
+proc write_deck {deck_name title initial idle_address writes {watched {}}} {
+    global here rows bits generated
+    set cycles [list [list 0 0 $idle_address 0]]
+    set written {}
+    foreach write $writes {
+        lassign $write row new_word
+        lappend cycles [list 1 1 $row $new_word]
+        lappend written $row
     }
-}
-set write_stressed $stressed
-lassign [terminal_voltage $stressed oxide 1] stressed_nodes oxide_text
-set text [top_deck "* $deck_name: a row written with its inverse, time from WL rising, and device voltages" $cycles {{0 0}}]
-set save "v(vdd) v(xtop.xmacro.wl$row) v(xtop.xmacro.wen)"
-foreach r [concat $row $neighbours] {
-    for {set c 0} {$c < $bits} {incr c} { append save " [cell $r $c q] [cell $r $c qb]" }
-}
-append text "
+    set neighbours {}
+    foreach row $written {
+        foreach r [list [expr {$row - 1}] [expr {$row + 1}]] {
+            if {$r >= 0 && $r < $rows && $r ni $written && $r ni $neighbours} { lappend neighbours $r }
+        }
+    }
+    set first_edge [edge_time 1]
+    # WEN falls 7.0 ns after the edge at ss, 85 C, 1.08 V, the slowest crossing
+    set stop [expr {[edge_time [llength $writes]] + 8}]
+
+    # row decoder and written access devices, for the largest terminal voltage
+    set subckts [read_subckts [lmap file {fag9t_top fag9t_macro fag9t_rowdec fag9t_array fag9t_cell} {
+        file join $here .. spice $file.sp
+    }]]
+    set top_nodes {clk en we a0 a1 a2 a3}
+    for {set b 0} {$b < $bits} {incr b} { lappend top_nodes din$b }
+    for {set b 0} {$b < $bits} {incr b} { lappend top_nodes dout$b }
+    lappend top_nodes sleep rst_n ready vdd 0
+    set stressed {}
+    foreach device [mos_devices $subckts fag9t_top xtop $top_nodes] {
+        set path [lindex $device 0]
+        if {[string match xtop.xmacro.xrowdec.* $path]} { lappend stressed $device; continue }
+        foreach row $written {
+            if {[string match xtop.xmacro.xarray.xr${row}c*.xn3 $path]} { lappend stressed $device }
+        }
+    }
+    lassign [terminal_voltage $stressed oxide 1] stressed_nodes oxide_text
+
+    set text [top_deck "* $deck_name: $title" $cycles {{0 0}}]
+    set save "v(vdd) v(xtop.xmacro.wen)"
+    foreach row $written { append save " v(xtop.xmacro.wl$row)" }
+    foreach r [concat $written $neighbours] {
+        for {set c 0} {$c < $bits} {incr c} { append save " [cell $r $c q] [cell $r $c qb]" }
+    }
+    append text "
 [initial_state $initial]
 .save $save [join $stressed_nodes]
 .tran 100p [ns $stop] uic
@@ -384,61 +393,98 @@ meas tran supply find v(vdd) at=1n
 let low = 0.1 * supply
 let high = 0.9 * supply
 let half = 0.5 * supply
-meas tran wl_rise when v(xtop.xmacro.wl$row)=half rise=1 td=[ns $write_edge]
-meas tran wl_low when v(xtop.xmacro.wl$row)=low fall=1 td=\$&wl_rise
-meas tran wen_fall when v(xtop.xmacro.wen)=half fall=1 td=[ns $write_edge]
-meas tran word_line_peak max v(xtop.xmacro.wl$row)
 let settle = 0
 let wrong_cells = 0
+let release = 1
+let word_line_peak = 0
 "
-set at [ns [expr {$stop - 0.05}]]
-for {set c 0} {$c < $bits} {incr c} {
-    set value [bit $new_word $c]
-    set q [cell $row $c q]
-    set qb [cell $row $c qb]
-    append text "meas tran final_q$c find $q at=$at\nmeas tran final_qb$c find $qb at=$at\n"
-    if {$value} {
-        append text "if final_q$c > high and final_qb$c < low
-  meas tran q$c when $q=high rise=last from=[ns $write_edge] to=$at
-  meas tran qb$c when $qb=low fall=last from=[ns $write_edge] to=$at
+    set at [ns [expr {$stop - 0.05}]]
+    set index 0
+    foreach write $writes {
+        lassign $write row new_word
+        set edge [ns [edge_time [expr {$index + 1}]]]
+        append text "
+meas tran wl_rise$index when v(xtop.xmacro.wl$row)=half rise=1 td=$edge
+meas tran wl_low$index when v(xtop.xmacro.wl$row)=low fall=1 td=\$&wl_rise$index
+meas tran wen_fall$index when v(xtop.xmacro.wen)=half fall=1 td=$edge
+meas tran wl_peak$index max v(xtop.xmacro.wl$row)
+let release = min(release, wen_fall$index - wl_low$index)
+let word_line_peak = max(word_line_peak, wl_peak$index)
 "
-    } else {
-        append text "if final_q$c < low and final_qb$c > high
-  meas tran q$c when $q=low fall=last from=[ns $write_edge] to=$at
-  meas tran qb$c when $qb=high rise=last from=[ns $write_edge] to=$at
+        for {set c 0} {$c < $bits} {incr c} {
+            set q [cell $row $c q]
+            set qb [cell $row $c qb]
+            set name ${row}_$c
+            append text "meas tran final_q$name find $q at=$at\nmeas tran final_qb$name find $qb at=$at\n"
+            if {[bit $new_word $c]} {
+                append text "if final_q$name > high and final_qb$name < low
+  meas tran q$name when $q=high rise=last from=$edge to=$at
+  meas tran qb$name when $qb=low fall=last from=$edge to=$at
 "
+            } else {
+                append text "if final_q$name < low and final_qb$name > high
+  meas tran q$name when $q=low fall=last from=$edge to=$at
+  meas tran qb$name when $qb=high rise=last from=$edge to=$at
+"
+            }
+            set in_time "max(q$name, qb$name) - wl_rise$index"
+            set out_time "[expr {$stop - 0.05}]e-9 - wl_rise$index"
+            append text "  let settle = max(settle, $in_time)\n"
+            if {[list $row $c] eq $watched} { append text "  let watched = $in_time\n" }
+            append text "else\n  let wrong_cells = wrong_cells + 1\n  let settle = max(settle, $out_time)\n"
+            if {[list $row $c] eq $watched} { append text "  let watched = $out_time\n" }
+            append text "end\n"
+        }
+        incr index
     }
-    append text "  let settle = max(settle, max(q$c, qb$c) - wl_rise)
-else
-  let wrong_cells = wrong_cells + 1
-  let settle = max(settle, [expr {$stop - 0.05}]e-9 - wl_rise)
-end
-"
-}
-append text "let window = time gt [expr {$write_edge * 1e-9}]\nlet bump = 0\n"
-foreach r $neighbours {
-    for {set c 0} {$c < $bits} {incr c} {
-        set q [cell $r $c q]
-        set qb [cell $r $c qb]
-        if {[bit $old_word $c]} {
-            append text "let bump = max(bump, max(vecmax((supply - $q) * window), vecmax($qb * window)))\n"
-        } else {
-            append text "let bump = max(bump, max(vecmax($q * window), vecmax((supply - $qb) * window)))\n"
+    append text "\nlet window = time gt [expr {$first_edge * 1e-9}]\nlet bump = 0\n"
+    foreach r $neighbours {
+        for {set c 0} {$c < $bits} {incr c} {
+            set q [cell $r $c q]
+            set qb [cell $r $c qb]
+            if {[bit [lindex $initial $r] $c]} {
+                append text "let bump = max(bump, max(vecmax((supply - $q) * window), vecmax($qb * window)))\n"
+            } else {
+                append text "let bump = max(bump, max(vecmax($q * window), vecmax((supply - $qb) * window)))\n"
+            }
         }
     }
-}
-append text "$oxide_text
+    append text "$oxide_text
 let write_ns = settle * 1e9
 let neighbour_bump_pct = 100 * bump / supply
-let release_margin_ns = (wen_fall - wl_low) * 1e9
+let release_margin_ns = release * 1e9
 let wl_peak_v = word_line_peak
 let oxide_v = oxide
 print write_ns wrong_cells neighbour_bump_pct release_margin_ns wl_peak_v oxide_v
-.endc
+"
+    if {[llength $watched]} { append text "let watched_ns = watched * 1e9\nprint watched_ns\n" }
+    append text ".endc
 .end
 "
-write_file $deck_name.sp $text
+    write_file $deck_name.sp $text
+    return [list $cycles $neighbours $stressed_nodes $stop]
 }
+
+# write: row 6 holding a checkerboard takes its inverse, so every cell flips and half of them
+# write 0, between rows that hold the same checkerboard. Then row 9 takes a lone 1 over its
+# inverse, in the column at the far end of the word line from its driver, which leaves the
+# floating word line lowest.
+# write_ones: a row of zeros, in rows that all hold 0, takes all ones, which leaves the word line
+# highest at 1.32 V; its device voltages are held by their own row.
+# write_sigma: the lone 1 alone, for the cell whose thresholds benches/write_sigma.tcl shifts.
+set checker_row 6
+set lone_row 9
+set lone_word 0x8000
+set write_initial [lrepeat $rows 0x5555]
+lset write_initial $lone_row [inverse $lone_word]
+write_deck write_ones "all ones over all zeros, time from WL rising, and device voltages" \
+    [lrepeat $rows 0x0000] 9 [list [list $checker_row 0xffff]]
+lassign [write_deck write_sigma "a lone 1 over its inverse, time from WL rising" \
+    $write_initial $checker_row [list [list $lone_row $lone_word]] [list $lone_row 15]] \
+    sigma_cycles sigma_neighbours sigma_stressed_nodes sigma_stop
+lassign [write_deck write "the checkerboard and a lone 1 over their inverses, time from WL rising, and device voltages" \
+    $write_initial 9 [list [list $checker_row 0xaaaa] [list $lone_row $lone_word]]] \
+    write_cycles write_neighbours write_stressed_nodes write_stop
 
 # wake: a read presented together with SLEEP, writes attempted in standby, SLEEP lowered just
 # after a rising edge, and another word read first after wake-up

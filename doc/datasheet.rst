@@ -259,11 +259,12 @@ row's V_R, switched by RL.
      - 0.30/0.13
      - weak pull-ups, so that N3 wins a write of 0 and the V_S dip frees QB
    * - N1
-     - 0.15/0.13
-     - minimum, so that N3 can lift Q against it in a write of 1
+     - 0.15/0.80
+     - narrow and long, so that N3 can lift Q against it in a write of 1, with a threshold sigma
+       of 11.3 mV instead of 27.9 mV at minimum size
    * - N2
-     - 0.60/0.13
-     - pulls QB down fast once N3 has lifted Q past Vtn
+     - 1.50/0.13
+     - pulls QB down fast once N3 has lifted Q past Vtn, threshold sigma 8.8 mV
    * - N3
      - 1.50/0.13
      - the write access, gate on the boosted word line
@@ -276,8 +277,9 @@ higher mobility of the NMOS make this write easy at every corner. QB can only ri
 returned, so the write of 0 completes shortly after D5.
 
 Write of 1 with one NMOS. A single NMOS passes a 1 poorly, and N3 must lift Q against N1 until
-N2 takes over. The cell therefore combines three measures. N1 is of minimum size, a tenth of the
-width of N3. The row's V_S falls while the word line rises, which takes away the pull-up of QB,
+N2 takes over. The cell therefore combines three measures. N1 is narrow and long, with a W/L
+about a sixtieth of N3's, and N2 is as wide as N3. The row's V_S falls while the word line
+rises, which takes away the pull-up of QB,
 so QB drops towards Q + abs(Vtp) and N1 weakens. The word line is bootstrapped above VDD by a
 capacitor kicked at D3, so N3 drives well above threshold. Probes of one row at ss, -40 C,
 1.08 V showed that no width of N3 writes a 1 with the word line at VDD, while N3 at 1.5 um wrote

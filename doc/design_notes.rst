@@ -518,6 +518,48 @@ Two crossings miss a row:
   mismatch already fails with 4.8 um (write of 1 with mismatch, below). The capacitor stays at
   4.8 um and the case stands in signoff/pending.
 
+The write and write_ones decks were run again at the three crossings named above once the cell
+was sized to 4 sigma and redrawn, with the 4.5 um capacitor and XCS at 2.0/1.0 um (``signoff
+sim`` of each bench with ``--samples 0``, the same scratch corner ff_hot_rc_worst, netlists of
+the commit that brings this cell):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - write_ns, WL peak (V)
+     - oxide_v of write (V)
+     - oxide_v of write_ones (V)
+   * - ss, 1.08 V, 85 C (ss_cold, temp=85)
+     - 2.279, 1.243 (miss)
+     - 1.270 (at 1.08 V)
+     - 1.523 (at 1.32 V)
+   * - ss, 1.32 V, -40 C (ss_cold, vdd=1.32)
+     - 1.309, 1.508
+     - 1.530
+     - 1.546
+   * - ff, 1.32 V, 85 C, capacitors at wcs
+     - 1.241, 1.514
+     - 1.5805 (miss)
+     - 1.536
+
+The write of 0 at ss, 1.08 V, 85 C is slower than with the first cell (2.174 ns), because QB now
+carries the long N1 gate and the wide N2 drain; it stays in signoff/pending as
+write_time_slow_hot. At ff, 1.32 V, 85 C with the capacitors at wcs the largest voltage is again
+on XPK2 of the boost, now 1.5805 V. The write bench's second write, a lone 1 over its inverse,
+leaves that word line 43 mV above the checkerboard's (1.514 V against 1.471 V), which the first
+bench did not write. Three mends were tried on that run's deck with the netlist edited:
+
+1. The rail clamp XPCL at 4 um instead of 2 um: 1.5776 V.
+2. XPCL at 6 um: 1.5747 V. The clamp acts too slowly for the kick.
+3. The boost capacitor at 4.2 um instead of 4.5 um: 1.5571 V, but the 4 sigma lone 1 at
+   ss_cold then takes 1.909 ns (worst split, the deck of write_sigma with the same edit),
+   91 ps inside its limit instead of 344 ps.
+
+None is built. The case is outside the five corners of the sign-off, it stays 19 mV under the
+kit's 1.6 V, and the third mend would spend most of the margin of the write of 1 that the cell
+was resized for. oxide_rc_crossing stays in signoff/pending with 1.5805 V.
+
 Cost of a sign-off
 ------------------
 
@@ -608,6 +650,10 @@ Attempts, each rerun from the deck of the failing samples with one change:
    the capacitors at wcs gave 1.510 V. At 1.08 V where the monitor stays off, WL came out
    10 to 17 mV lower at fs_cold and sf_hot.
 
+The row is now met by the cell sized to 4 sigma with one capacitor (write of 1 at 4 sigma): the
+20 samples at ss_cold took 1.755 to 1.854 ns and those at sf_hot 1.821 to 1.929 ns with both
+writes of the new bench (``signoff sim signoff/sram.toml write --corner CORNER -j 4``).
+
 Attempt 3 meets the row on the samples that failed. It is not built here: it is a change of the
 architecture (a supply monitor in the row decoder) that wants its own review, its static
 current adds to the standby current, and the 20-sample run with it and the write replica below
@@ -642,6 +688,10 @@ and from ngspice on samples 1, 5, 15 and 17 of the CI run of commit b9db13a with
 Attempt 3 meets the row nominally. It is an architecture change (a replica timing path beside
 the timer) that wants its own review and a whole sign-off, which were not made, so it is not
 built and the row stands in signoff/pending with 2.174 ns.
+
+With the cell sized to 4 sigma the write of 0 here takes 2.279 ns (``signoff sim signoff/sram.toml
+write --corner ss_cold``, its temp=85 deck), since QB carries more capacitance; the row still
+waits for the temperature-flat dip.
 
 Model bench
 -----------
@@ -752,6 +802,10 @@ write of 1 at ss_cold already lacks. A boost whose level is limited at high supp
 the loading of an idle capacitor is needed, and is not built. The row stays missed with 1.589 V
 (1.566 V the best reached).
 
+With the cell sized to 4 sigma and redrawn, and the boost capacitor at 4.5 um, all ones over all
+zeros at ss_cold, 1.32 V gave 1.546 V (``signoff sim signoff/sram.toml write_ones --corner ss_cold
+--at vdd=1.32 --samples 0``), and the row is met (write of 1 at 4 sigma).
+
 Standby leakage at ff, 85 C
 ---------------------------
 
@@ -826,3 +880,166 @@ and at ss, 1.08 V, 85 C, and the read at ss_cold, nominal.
 
 The row stays printed as missed with 1.103 uA (extracted, as in CI), and the footer's 0.418 uA
 (schematic, settled) is the best figure reached.
+
+The cell sized to 4 sigma leaks more: the array draws 2.40 uA at ff_hot (``signoff sim
+signoff/sram.toml leakage --corner ff_hot``, extracted array), because N2 is 2.5 times and P2
+twice as wide, and the schematic array with N1 at 0.80 um and N2 at 1.50 um alone gave 2.17 uA
+against 1.03 uA with the first sizes. The source-biased ground of attempt 3 is the lever left.
+
+Hold margin
+-----------
+
+The static noise margin in hold is measured on the schematic cell alone (benches/hold_margin.sp,
+written by benches/gen_hold_margin.tcl from spice/fag9t_cell.sp) by Seevinck's method: the gate
+of each storage inverter is moved to a port of its own, and two equal noise sources in series
+with the two gates sweep from -VDD to +VDD and back over 50 us a side, so the cell flips once
+each way. The lines sit at their hold levels (BL, BLB, V_S and V_R at VDD, WL and RL at 0)
+through 200 ohm. A 0.2 us side read 29 mV high at ss_cold, 5 us 3 mV, and 50 us stayed within
+1 mV of a butterfly probe (the largest square between the DC transfer curves of the two halves,
+run outside CI on the cell with P2 at 0.30 um, and not committed) at every corner. Nominal
+models, ``signoff sim signoff/sram.toml hold_margin --corner CORNER`` on the final cell
+(N1 0.15/0.80 um, N2 1.50 um, P2 0.60 um):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - stored 1 (mV)
+     - stored 0 (mV)
+   * - tt
+     - 505.3
+     - 424.0
+   * - ss_cold
+     - 454.7
+     - 468.9
+   * - ff_hot
+     - 572.3
+     - 356.3
+   * - sf_hot
+     - 459.3
+     - 369.9
+   * - fs_cold
+     - 422.4
+     - 426.0
+
+A stored 0 is the weaker side except when cold, since the long N1 holds Q low more weakly than
+P1 holds it high. With 20 mismatch samples at ff_hot (``--samples 20``) the least margin was
+343.5 mV, with a sigma of 6.6 mV. The own row hold_margin asks for at least 300 mV at every
+corner, nominal: a cell 4 sigma out at ff_hot holds about 330 mV, and the rest is left for the
+extracted cell, whose margin is not measured, as the margin in read is not. With P2 at 0.30 um
+the stored 0 at ff_hot had 331.0 mV.
+
+Write of 1 at 4 sigma
+---------------------
+
+A die holds 256 cells, so the write of 1 is designed for a cell 4 sigma out, not for the
+slowest of 20 samples (design review, D1). The case is a lone 1 (0x8000, column 15, at the far
+end of the word line from its driver) written over its inverse at ss, -40 C, 1.08 V, with the
+thresholds of N1, N2 and N3 of that one cell shifted together: N1 stronger, N2 and N3 weaker,
+the squares of the three shifts in sigma adding up to 16. Each sigma comes from the kit's
+mismatch coefficient for the drawn size (3.9 mV um over the root of W L). The bench
+write_sigma (benches/write_sigma.tcl) copies the extracted array of the run, finds the three
+devices of xr9c15 by their connections, sets each shift as a delvto and checks that ngspice
+prints it back, and times the cell from WL at 50%. Every other cell is nominal.
+
+The first cell had N1 at 0.15/0.13 um (27.9 mV), N2 at 0.60 um and Q coupled to QB by 0.435 fF;
+with the 4.8 um boost capacitor the 4 sigma lone 1 stayed unwritten, and a 20-sample run left
+3 cells unwritten (write of 1 with mismatch at ss_cold). Its window was closed in four steps,
+each probed with ``signoff sim`` of the named bench on a scratch copy of the project, ss_cold
+unless named, nominal models, extracted array.
+
+1. N1 long and N2 wide, on the old drawing. N1 at 0.15/0.80 um (11.3 mV) and N2 widened, with
+   the widths and lengths edited in the extracted netlist of the first drawing and its
+   0.435 fF kept, capacitor 4.8 um, equal split (2.309 sigma each):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - N2 width (um)
+        - lone 1 at 4 sigma (ns)
+        - write of 0, nominal (ns)
+      * - 3.0
+        - 1.563
+        - 1.916
+      * - 1.5
+        - 1.755
+        - 1.855
+      * - 1.0
+        - 2.297
+        - 1.834
+
+   N2 at 1.5 um, as wide as N3, was taken: it closes the window with room for the smaller
+   capacitor that the ceiling wants, and every extra width slows the write of 0 (QB carries
+   N2's drain). The write of 0 with the first cell took 1.714 ns.
+
+2. The redrawn cell (layout/fag9t_array.tcl). N1 lies on its side, Q is wired along the top
+   and QB along the bottom with the supplies between, and the extraction gives 0.101 fF from Q
+   to QB and 18.35 fF of wire on a word line (24.36 fF before). With the 4.8 um capacitor the
+   lone 1 at 4 sigma took 1.536 ns (equal split), but all ones over all zeros at ss_cold,
+   1.32 V put 1.577 V on the decoder (write_ones). A 4.6 um capacitor gave 1.560 V, and
+   4.5 um 1.552 V, with the lone 1 at 1.719 ns (equal) and 1.775 ns (0.8, 2.8 and 2.74 sigma).
+   The nominal write of 0 had slowed to 1.918 ns at sf_hot and 1.888 ns at ss_cold, because
+   the long N1 gate and the wide N2 drain load QB, which P2 lifts once V_S returns.
+
+3. P2 wider. Edited in the extracted netlists of step 2, P2 at 0.45 and 0.60 um gave a write
+   of 0 at sf_hot of 1.867 and 1.853 ns, and a lone 1 at 4 sigma of 1.675 and 1.631 ns: the
+   wider P2 also pulls QB down towards V_S in the dip. P2 was drawn at 0.60 um. All ones at
+   ss_cold, 1.32 V then gave 1.543 V, and the write of 0 1.861 ns at sf_hot and 1.822 ns at
+   ss_cold (write, nominal).
+
+4. The row decoder at 1.32 V. The new write bench leaves a written row for the next one, and
+   at ss_cold, 1.32 V the select stack node MS of the row left fell to -0.176 V while its
+   SELB stood at 1.385 V, 1.561 V across XNS1. XCS at 2.0/1.0 um instead of 1.0/1.0 um holds
+   MS at -0.119 V, and the largest voltage fell to 1.534 V (on XPK2 of the boost), probed on
+   the deck of that run with the capacitor edited.
+
+The split of the 4 sigma was searched at step 2 and again at step 3 (times in ns, at step 3
+with P2 at 0.60 um):
+
+.. list-table::
+   :header-rows: 1
+
+   * - N1, N2, N3 (sigma)
+     - step 2
+     - step 3
+   * - 4, 0, 0
+     - 1.416
+     -
+   * - 0, 4, 0
+     - 1.629
+     -
+   * - 0, 0, 4
+     - 1.563
+     -
+   * - 0, 2.828, 2.828
+     - 1.758
+     - 1.644
+   * - 0, 3.464, 2
+     - 1.752
+     -
+   * - 0, 2, 3.464
+     - 1.713
+     -
+   * - 0.5, 2.806, 2.806
+     - 1.772
+     - 1.652
+   * - 0.8, 2.8, 2.74
+     - 1.775
+     - 1.655
+   * - 0.8, 3.0, 2.52
+     - 1.777
+     - 1.656
+   * - 0.8, 2.5, 3.02
+     - 1.768
+     -
+   * - 1.2, 2.698, 2.698
+     - 1.774
+     - 1.654
+   * - 2.309, 2.309, 2.309
+     - 1.719
+     - 1.627
+
+The single-device shifts are the mildest, since a weak N2 or N3 alone is made up by the other.
+The slowest splits put under 1.2 sigma on N1 and share the rest about equally between N2 and
+N3, and the time is flat near that ridge (1.768 to 1.777 ns at step 2). The bench runs the equal
+split and 0.8, 3.0 and 2.52 sigma, the slowest found, and its figure is the slower of the two.

@@ -329,3 +329,146 @@ with the pull-ups at VDD and with the pull-up source lowered.
      - Checked: the extracted array keeps coupling capacitance (9,294 of its 9,903 capacitors
        lie between two signal nets). A read with the worst neighbour pattern is not run.
      - write bench (neighbour_bump_pct on rows 5 and 7); read bench with coupling kept
+
+Findings on the drawn macro
+---------------------------
+
+The drawn macro (the extracted array with the schematic periphery) was rerun with the write at
+ss_cold in 20 samples, the failing samples again with every cell node saved, and the read,
+offset, wake, leakage and model benches at ss_cold, ff_hot and ss at 85 C. The write-path
+revision that answers C1 to C5 and C8 (a cell sized to 4 sigma with one boost capacitor, and
+write benches that take both ends of the word-line level) was then reviewed by a reader who had
+no part in it and got only the specification and the revised plan; its findings are D1 to D4.
+C7 and C9 to C15 belong to the temperature-flat timer, the standby current, the model and the
+datasheet, which are not built yet, and stand in ``signoff/pending`` under review_open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The write of 1 stalls at ss_cold. Sample 17 left row 6, column 3 at 0 (5.68 ns). WL
+       peaked at 1.237 V, Q rested at 0.50 to 0.55 V where N3 balanced N1, QB floated up 47 mV
+       through 0.435 fF from Q, and V_S returned 1.445 ns after WL and restored the 0.
+     - serious
+     - The cell is resized to 4 sigma (N1 0.15/0.80 um, N2 1.50 um, P2 0.60 um) and redrawn
+       with Q and QB apart (design notes, write of 1 at 4 sigma).
+     - row write_sigma at ss_cold; locked row write_time, 20 samples at ss_cold, fs_cold and
+       sf_hot; row write_wrong_cells
+   * - C2
+     - The stalling cells have a strong N1, a weak N2 or a weak N3, and any one of them at
+       nominal writes sample 17. N1 at minimum size carried the cell's largest sigma, 27.9 mV.
+     - serious
+     - N1 long (11.3 mV), N2 as wide as N3 (8.8 mV each). The 4 sigma shift is split over the
+       three devices, and the split that slows the write most was searched (design notes).
+     - row write_sigma (equal split and the slowest split found)
+   * - C3
+     - The write of 1 needs an absolute word-line level of about 1.27 V for the slowest of 20
+       samples, at 1.08 V as at 1.20 V.
+     - serious
+     - As C1. The resized cell lowers the level that it needs, so one capacitor serves both
+       supplies.
+     - rows write_sigma and word_line_oxide_all_ones
+   * - C4
+     - The checkerboard is the worst case of neither end. A lone 1 lowers WL by 27 mV at
+       1.08 V, and all ones lift it 44 mV at 1.32 V.
+     - serious (bench)
+     - The write bench writes the checkerboard and then a lone 1 over its inverse in the far
+       column, write_ones writes all ones over all zeros (D4).
+     - write bench (both writes in every sample), write_ones bench at every corner,
+       tests/bench_measure_test.tcl
+   * - C5
+     - No single capacitor met both ends: the write of 1 at 1.08 V wanted more than 1.1 times
+       the capacitor, all ones at 1.32 V at most 0.85 times.
+     - serious
+     - One capacitor, sized for the all-ones ceiling at 1.32 V, with the window closed in the
+       cell (D1).
+     - rows word_line_oxide_all_ones and word_line_oxide at every corner, row write_sigma
+   * - C6
+     - A supply-switched second capacitor has a trip band of 1.17 to 1.246 V, an estimated
+       28 mV sigma of trip and 1 to 4.4 uA of standby current.
+     - serious
+     - Not taken (D2).
+     - none, nothing is built
+   * - C7
+     - The write of 0 at ss, 1.08 V, 85 C takes 2.174 ns, because the V_S dip is 2.70 ns at
+       85 C against 2.01 ns at -40 C.
+     - serious
+     - Open. A dip timed by a stage flat in temperature (D3) is part of the timer work, not
+       built yet.
+     - row write_time_slow_hot, in signoff/pending
+   * - C8
+     - The boost rail sits 52 to 67 mV under VDD at the kick, and Q couples to QB through
+       0.435 fF.
+     - minor
+     - Q and QB are kept apart in the drawn cell, with the supplies between them: 0.101 fF in
+       the extraction (design notes, write of 1 at 4 sigma). The boost rail is not changed.
+     - signoff/array.toml (extraction), row write_sigma
+   * - C9
+     - The access flag clears 0.5 ns before the next edge at ss, 1.08 V, 85 C, and a read after
+       a write is lost with 6 fF tap wires.
+     - serious
+     - Open. Every stage reset at once when START falls, and the margin printed as a row, in
+       the timer work.
+     - review_open in signoff/pending
+   * - C10
+     - The model has no temperature term (16% error at 85 C with ss_cold parameters).
+     - moderate
+     - Open, in the model work.
+     - review_open in signoff/pending
+   * - C11
+     - The model's split comes from one idealised cell (650 mV against 340 to 375 mV).
+     - moderate
+     - Open, in the model work.
+     - review_open in signoff/pending
+   * - C12
+     - Wake-up is measured at the kindest SLEEP phase (18.64 ns at the late phase against
+       13.075 ns).
+     - moderate
+     - Open, in the timer and standby work.
+     - review_open in signoff/pending
+   * - C13
+     - The macro draws 45.3 uA in standby with the clock running.
+     - moderate
+     - Open, in the standby work (clock gated by READY).
+     - review_open in signoff/pending
+   * - C14
+     - SAE fires 0.42 to 0.82 ns after the split reaches 120 mV and rises in 430 ps.
+     - minor
+     - Open, in the timer work.
+     - review_open in signoff/pending
+   * - C15
+     - The leakage bench leaves the read-stack nodes free, so its window holds their start-up
+       (1.103 uA against 1.026 uA settled).
+     - minor
+     - Open, in the standby work.
+     - review_open in signoff/pending
+   * - D1
+     - 20 samples reach about 1.9 sigma of the lone-1 cell, where a die of 256 cells needs
+       about 4 sigma.
+     - serious
+     - The write of 1 is designed to 4 sigma, with the thresholds of N1, N2 and N3 of the
+       lone-1 cell shifted together, and met by the cell with one capacitor.
+     - row write_sigma (benches/write_sigma.tcl, tests/write_sigma_test.tcl)
+   * - D2
+     - A supply comparator refers to a threshold, its divided offset puts 3.5% of dies outside
+       the band, and a wrong decision at 1.32 V gives 1.65 V on the word line.
+     - serious
+     - The two-level boost is not taken.
+     - none, nothing is built
+   * - D3
+     - No write replica serves both temperatures.
+     - serious
+     - Not taken. The dip is to be timed by a temperature-flat stage, in the timer work.
+     - row write_time_slow_hot, in signoff/pending
+   * - D4
+     - The floating word line's level depends on the old word, all ones over all zeros 27 to
+       54 mV above all ones over ones, and a lone 1 over its inverse about 30 mV low.
+     - medium
+     - As C4.
+     - write and write_ones benches

@@ -64,8 +64,10 @@ XPS1 SELB PL VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
 XPS2 SELB PH VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
 XNS1 SELB PL MS VSS sg13_lv_nmos w=0.40u l=0.13u ng=1
 XNS2 MS PH VSS VSS sg13_lv_nmos w=0.40u l=0.13u ng=1
-* holds MS near VSS when PL and PH fall together, as in the predecoder
-XCS VSS MS VSS VSS sg13_lv_nmos w=1.00u l=1.00u ng=1
+* holds MS near VSS when PL and PH fall together, as in the predecoder. 1 um2 let MS fall to
+* -0.176 V as a written row was left for the next at ss, -40 C, 1.32 V, which put 1.561 V
+* across XNS1; at 2 um2 it falls to -0.119 V
+XCS VSS MS VSS VSS sg13_lv_nmos w=2.00u l=1.00u ng=1
 XPS3 SEL SELB VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=1
 XNS3 SEL SELB VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
 
@@ -127,12 +129,13 @@ XPK4 KICK KC VDD VDD sg13_lv_pmos w=2.00u l=0.13u ng=1
 XNK4 KICK KC VSS VSS sg13_lv_nmos w=1.00u l=0.13u ng=1
 
 * rail switch, n-well on the rail
-* 8 um recharges the rail and the extracted word line (about 24 fF of wire) from D2 to the kick
+* 8 um recharges the rail and the extracted word line (about 18 fF of wire) from D2 to the kick
 XPSW VWL SWG VDD VWL sg13_lv_pmos w=8.00u l=0.13u ng=1
 * clamp at about VDD + |Vtp| for the fast corners at 1.32 V
 * 1 um let the rail spike 86 mV above the word line at the kick at ff, 85 C
 XPCL VDD VDD VWL VWL sg13_lv_pmos w=2.00u l=0.13u ng=1
-* boost capacitor against the extracted word line: WL reaches about 1.25 V at ss, -40 C, 1.08 V,
-* and every terminal pair stays under 1.56 V at 1.32 V at the five corners
-XCB VWL KICK cap_cmim w=4.8u l=4.8u
+* boost capacitor against the extracted word line, sized for the ceiling: all ones over all
+* zeros at ss, -40 C, 1.32 V put 1.552 V on the decoder (4.6 um gave 1.560 V). The cell is sized
+* so that this level still writes a 4 sigma lone 1 at 1.08 V
+XCB VWL KICK cap_cmim w=4.5u l=4.5u
 .ends fag9t_rowdec_boost

@@ -180,65 +180,98 @@ expect read_stuck $figures access_ns 10 0.01
 expect read_stuck $figures wrong_bits 1 0.1
 expect read_rising [read_case read_rising rising $first $first 3 -1] wrong_bits 0 0.1
 
-# write: every cell of the row settles some time after WL at 50%, the worst in the write of 0
-# in one case and of 1 in the other; a cell that never flips; bumps on the neighbouring rows;
-# WEN falling after or before WL is low; one device pair driven above the rest
-proc write_case {name worst_value worst_settle stuck bumps release planted} {
-    global bits bench_text write_row old_word new_word neighbours stressed_nodes write_edge
+# write: the checkerboard row and then the lone-1 row each take their inverse. Every cell settles
+# some time after its word line at 50%, the worst in the write of 0 of the first write in one case
+# and in the lone 1 of the second in the other; a cell that never flips in either row; bumps on
+# rows beside both; WEN falling after or before WL is low, with the smaller margin in either
+# write; word lines of unequal peaks; one device pair driven above the rest
+proc write_case {deck name worst stuck bumps peaks releases planted} {
+    global bits bench_text write_initial
+    set prefix [expr {$deck eq "write_sigma" ? "sigma" : "write"}]
+    foreach name {cycles neighbours stressed_nodes stop} {
+        upvar #0 ${prefix}_$name write_$name
+    }
     set inner {}
-    foreach node $stressed_nodes {
+    foreach node $write_stressed_nodes {
         if {[regexp {^v\(xtop\.xmacro\.(.*)\)$} $node - path]} { dict set inner $path "dc 0" }
     }
-    set rise [expr {$write_edge + 1.5}]
-    set fall [expr {$rise + 2.0}]
-    dict set inner wl$write_row [wave 0 [list [list $rise 1.45] [list $fall 0]]]
-    dict set inner wen [wave 0 [list [list $write_edge 1.2] [list [expr {$fall + $release}] 0]]]
-    set half_time [expr {$rise + 0.05 * 0.6 / 1.45}]
-    for {set c 0} {$c < $bits} {incr c} {
-        set value [bit $new_word $c]
-        set settle [expr {$value ? 0.4 : 0.6}]
-        if {$value == $worst_value && $c == 8 + $value} { set settle $worst_settle }
-        set time [expr {$half_time + $settle - 0.045}]
-        if {$c == $stuck} { set time [expr {[edge_time 3]}] }
-        if {$value && $c == 1} { set time [expr {$rise - 0.5}] }
-        dict set inner xarray.xr${write_row}c${c}_q [wave [level [expr {!$value}]] [list [list $time [level $value]]]]
-        dict set inner xarray.xr${write_row}c${c}_qb [wave [level $value] [list [list $time [level [expr {!$value}]]]]]
-    }
-    foreach r $neighbours {
+    set word_lines {}
+    set wen {}
+    set index 0
+    foreach cycle [lrange $write_cycles 1 end] peak $peaks release $releases {
+        lassign $cycle - - row word
+        set edge [edge_time [expr {$index + 1}]]
+        set rise [expr {$edge + 1.5}]
+        set fall [expr {$rise + 2.0}]
+        dict lappend word_lines $row [list $rise $peak] [list $fall 0]
+        lappend wen [list $edge 1.2] [list [expr {$fall + $release}] 0]
+        set half_time [expr {$rise + 0.05 * 0.6 / $peak}]
         for {set c 0} {$c < $bits} {incr c} {
-            set value [bit $old_word $c]
+            set value [bit $word $c]
+            set settle [expr {$value ? 0.4 : 0.6}]
+            if {[list $row $c] eq [lrange $worst 0 1]} { set settle [lindex $worst 2] }
+            set time [expr {$half_time + $settle - 0.045}]
+            if {[list $row $c] eq $stuck} { set time [expr {$write_stop + 5}] }
+            if {$index == 0 && $value && $c == 1} { set time [expr {$rise - 0.5}] }
+            dict set inner xarray.xr${row}c${c}_q [wave [level [expr {!$value}]] [list [list $time [level $value]]]]
+            dict set inner xarray.xr${row}c${c}_qb [wave [level $value] [list [list $time [level [expr {!$value}]]]]]
+        }
+        incr index
+    }
+    dict for {row changes} $word_lines { dict set inner wl$row [wave 0 $changes] }
+    dict set inner wen [wave 0 $wen]
+    foreach r $write_neighbours {
+        for {set c 0} {$c < $bits} {incr c} {
+            set value [bit [lindex $write_initial $r] $c]
             dict set inner xarray.xr${r}c${c}_q "dc [level $value]"
             dict set inner xarray.xr${r}c${c}_qb "dc [level [expr {!$value}]]"
         }
     }
     foreach {path from to} $bumps {
-        dict set inner $path [wave $from [list [list [expr {$rise + 1}] $to] [list [expr {$rise + 1.5}] $from]]]
+        dict set inner $path [wave $from [list [list [expr {[edge_time 1] + 2.5}] $to] [list [expr {[edge_time 1] + 3}] $from]]]
     }
     dict set inner xrowdec.xr9.mw [wave 0 {{0.3 3.0} {0.6 0}}]
     foreach {path peak} $planted {
-        dict set inner $path [wave 0 [list [list [expr {$rise + 0.5}] $peak] [list [expr {$rise + 1}] 0]]]
+        dict set inner $path [wave 0 [list [list [expr {[edge_time 2] + 2}] $peak] [list [expr {[edge_time 2] + 2.5}] 0]]]
     }
-    return [run_bench $name $bench_text(write.sp) [stand_in [lrepeat $bits "dc 0"] $inner]]
+    return [run_bench $name $bench_text($deck.sp) [stand_in [lrepeat $bits "dc 0"] $inner]]
 }
-set bumps_row_before {xarray.xr5c2_q 1.2 1.05 xarray.xr7c8_qb 0 0.06}
-set bumps_row_after {xarray.xr5c2_q 1.2 1.14 xarray.xr7c8_qb 0 0.15}
-set figures [write_case write_zero_worst 0 1.3 -1 $bumps_row_before 0.3 {xrowdec.xr3.wlb 1.62 xrowdec.vwl 1.5}]
+# the word line reaches 0.6 V this long after it starts to rise
+proc half_of {peak} { return [expr {0.05 * 0.6 / $peak}] }
+set figures [write_case write write_zero_worst {6 2 1.3} {} {xarray.xr5c2_q 1.2 1.05 xarray.xr10c8_qb 0 0.06} \
+    {1.45 1.52} {0.5 0.3} {xrowdec.xr3.wlb 1.62 xrowdec.vwl 1.5}]
 expect write_zero_worst $figures write_ns 1.3 0.01
 expect write_zero_worst $figures wrong_cells 0 0.1
 expect write_zero_worst $figures neighbour_bump_pct 12.5 0.1
-expect write_zero_worst $figures release_margin_ns 0.279 0.005
-expect write_zero_worst $figures wl_peak_v 1.45 0.005
+expect write_zero_worst $figures release_margin_ns [expr {0.3 - [half_of 1.52]}] 0.005
+expect write_zero_worst $figures wl_peak_v 1.52 0.005
 expect write_zero_worst $figures oxide_v 1.62 0.005
-set figures [write_case write_one_worst 1 1.1 -1 $bumps_row_after -0.2 {xrowdec.xr3.wlb 1.5 xrowdec.vwl 1.58}]
+set figures [write_case write write_one_worst {9 15 1.1} {} {xarray.xr8c2_q 1.2 1.14 xarray.xr7c8_qb 0 0.15} \
+    {1.52 1.45} {-0.2 0.3} {xrowdec.xr3.wlb 1.5 xrowdec.vwl 1.58}]
 expect write_one_worst $figures write_ns 1.1 0.01
 expect write_one_worst $figures neighbour_bump_pct 12.5 0.1
-expect write_one_worst $figures release_margin_ns -0.221 0.005
+expect write_one_worst $figures release_margin_ns [expr {-0.2 - [half_of 1.52]}] 0.005
+expect write_one_worst $figures wl_peak_v 1.52 0.005
 expect write_one_worst $figures oxide_v 1.58 0.005
-# a cell that never flips counts as written at the end of the window, 8 ns after the edge
-set figures [write_case write_stuck 1 1.1 4 {} 0.3 {}]
-expect write_stuck $figures wrong_cells 1 0.1
-expect write_stuck $figures write_ns [expr {8 - 0.05 - 1.5 - 0.05 * 0.6 / 1.45}] 0.01
-expect write_stuck $figures oxide_v 1.45 0.005
+# a cell that never flips counts as written at the end of the window, 8 ns after the last edge
+set figures [write_case write write_stuck_lone {6 2 1.3} {9 15} {} {1.45 1.45} {0.3 0.3} {}]
+expect write_stuck_lone $figures wrong_cells 1 0.1
+expect write_stuck_lone $figures write_ns [expr {8 - 0.05 - 1.5 - [half_of 1.45]}] 0.01
+expect write_stuck_lone $figures oxide_v 1.45 0.005
+set figures [write_case write write_stuck_checker {9 15 1.1} {6 4} {} {1.45 1.45} {0.3 0.3} {}]
+expect write_stuck_checker $figures wrong_cells 1 0.1
+expect write_stuck_checker $figures write_ns [expr {18 - 0.05 - 1.5 - [half_of 1.45]}] 0.01
+
+# write_sigma: the lone 1 is printed apart from the row's slowest cell, its writes of 0 at 0.6 ns
+set figures [write_case write_sigma sigma_lone_slow {9 15 1.1} {} {} 1.45 0.3 {}]
+expect sigma_lone_slow $figures watched_ns 1.1 0.01
+expect sigma_lone_slow $figures write_ns 1.1 0.01
+set figures [write_case write_sigma sigma_lone_fast {9 15 0.2} {} {} 1.45 0.3 {}]
+expect sigma_lone_fast $figures watched_ns 0.2 0.01
+expect sigma_lone_fast $figures write_ns 0.6 0.01
+set figures [write_case write_sigma sigma_lone_stuck {9 3 1.1} {9 15} {} 1.45 0.3 {}]
+expect sigma_lone_stuck $figures watched_ns [expr {8 - 0.05 - 1.5 - [half_of 1.45]}] 0.01
+expect sigma_lone_stuck $figures wrong_cells 1 0.1
 
 # wake: DOUT moves from the inverse to the word, the last bit 13.05 ns after SLEEP falls at 50%, one bit of
 # the read presented with SLEEP wrong, and two cells changed in standby

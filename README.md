@@ -103,7 +103,7 @@ at ss_cold with mismatch (design notes, write of 1 with mismatch), the write at 
 (design notes, write of 0 at ss, 1.08 V, 85 C), and the device voltages with an all-ones word
 (design notes, word line with all ones). The array alone (signoff/array.toml) passes DRC in the
 kit's KLayout deck, LVS and its standby bench, and the own rule script finds every N+ area
-within 17.3 um of a substrate tie and no wide-line spacing violation. The three planted faults
+within 19.70 um of a substrate tie and no wide-line spacing violation. The three planted faults
 of signoff/sram.toml and the layout fault of signoff/array.toml were all caught. The datasheet
 (doc/datasheet.rst) gives the figures of the same run per corner.
 
@@ -128,8 +128,10 @@ The project needs these tools, as installed on the machine it was built on:
 
 layout/fag9t_array.tcl draws the cell once in Magic and tiles it 16 x 16, mirrored in both
 directions, with a strap of substrate and well ties above and below the array (every N+ area
-lies within 17.3 um of a tie, against the 20 um of LU.b). The row lines (WL, RL, V_R and V_S)
-run on Metal3, the bitlines, VDD and VSS on Metal2. The figure is rendered from the built GDS by
+lies within 19.70 um of a tie, against the 20 um of LU.b). The cell is 4.735 x 2.320 um. N1 lies
+on its side under its 0.80 um gate, and Q is wired along the top of the cell and QB along the
+bottom with the supplies between them, so that the extraction gives 0.101 fF from Q to QB. The
+row lines (WL, RL, V_R and V_S) run on Metal3, the bitlines, VDD and VSS on Metal2. The figure is rendered from the built GDS by
 doc/plot_layout.py.
 
 ## Use
