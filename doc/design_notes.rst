@@ -1043,3 +1043,42 @@ The single-device shifts are the mildest, since a weak N2 or N3 alone is made up
 The slowest splits put under 1.2 sigma on N1 and share the rest about equally between N2 and
 N3, and the time is flat near that ridge (1.768 to 1.777 ns at step 2). The bench runs the equal
 split and 0.8, 3.0 and 2.52 sigma, the slowest found, and its figure is the slower of the two.
+
+Figures of the cell sized to 4 sigma
+------------------------------------
+
+Taken from the runs named, with the final cell (N1 0.15/0.80 um, N2 1.50 um, P2 0.60 um), the
+4.5 um boost capacitor and XCS at 2.0/1.0 um, on the extracted array. Times are from WL at 50%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Run
+   * - write of 0, sf_hot, nominal and slowest of 20 samples
+     - 1.854 ns and 1.929 ns (sample 2)
+     - ``signoff sim signoff/sram.toml write --corner sf_hot -j 4``
+   * - write of 0, ss_cold, nominal and slowest of 20 samples
+     - 1.817 ns and 1.854 ns (sample 2)
+     - ``signoff sim signoff/sram.toml write --corner ss_cold -j 4``
+   * - write of 1, ss_cold, nominal: slowest cell and the lone 1
+     - 1.238 ns and 1.228 ns
+     - the same run
+   * - lone 1 with its N1, N2 and N3 4 sigma out, ss_cold
+     - 1.656 ns (0.8, 3.0 and 2.52 sigma), 1.627 ns (equal split)
+     - ``signoff sim signoff/sram.toml write_sigma --corner ss_cold``
+   * - read at ss_cold: bitline split at SAE (-40 C) and access (85 C)
+     - 352.0 mV and 3.891 ns
+     - ``signoff sim signoff/sram.toml read --corner ss_cold --samples 0``
+   * - array standby leakage, ff_hot
+     - 2.40 uA, 9.4 nA a cell on average over the checkerboard
+     - ``signoff sim signoff/sram.toml leakage --corner ff_hot``
+   * - hold margin, least over the corners
+     - 356.3 mV (ff_hot, stored 0)
+     - hold margin, above
+
+The write of 0 is now the slow write at every corner, and with it the write row's margin sits
+at sf_hot (71 ps in the slowest sample); the write of 1 at ss_cold has 0.34 ns left at 4 sigma.
+The bitline split at ss_cold, -40 C was 340 mV with the first cell, and the longer bitline of the
+taller cell (12.33 fF of wire against 10.56 fF) has not reduced it.
