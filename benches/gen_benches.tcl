@@ -283,6 +283,9 @@ write_file pattern.sp $text
 # read: the inverse of a word written to row 0 and read back at once, then the word read
 # from row 15, which starts with it. DOUT starts at the word, so every bit toggles twice.
 # A bit still wrong 5 ns after its edge counts as a whole period of access time.
+# The largest time step is 50 ps: with 100 ps, a run at tt, -40 C stepped across the whole
+# self-timed kick edge and then stopped with "Timestep too small" (design notes, read bench
+# stopped by the simulator).
 set word 0x5a3c
 set read_word $word
 set cycles [list [list 1 1 0 [inverse $word]] {1 0 0 0} {1 0 15 0}]
@@ -294,7 +297,7 @@ lset initial 15 $word
 append text "
 [initial_state $initial $word]
 .save v(vdd) v(clk) v(xtop.xmacro.sae) [nodes v(dout%d) $bits] [nodes v(xtop.xmacro.bl%d) $bits] [nodes v(xtop.xmacro.blb%d) $bits]
-.tran 100p [ns $stop] uic
+.tran 100p [ns $stop] 0 50p uic
 .control
 run
 meas tran supply find v(vdd) at=1n

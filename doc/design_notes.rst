@@ -422,6 +422,29 @@ the oxide voltage at tt (5 mV of 31 mV, the CI settings reading low) and the wri
 (51 ps of 0.66 ns, reading high). A read run costs about 165 s of CPU with the CI settings and
 about 600 s with the reference, a write run about 125 s against about 330 s.
 
+Read bench stopped by the simulator
+-----------------------------------
+
+In the CI run of commit 8a7695c the planted fault sense_inputs_swapped was not caught: its copy's
+read at tt, -40 C stopped at 6.75 ns with "Timestep too small", so read_access had no value
+there and signoff counts the row as not run, not as failed. The other nine reads of that copy
+gave 10 ns and two wrong bits, as they should. The deck, rerun by hand from its run folder,
+stopped at the same time. The last accepted step ran from 6.650 to 6.750 ns, the full 100 ps
+that the bench's print step allows, and in it KICKEN went from 0 to 1.06 V and the control's
+kick gate from 1.22 to -0.04 V: the step crossed the whole self-timed kick edge of the write
+cycle, and from that state no step converged. Swapping one sense amplifier's inputs moves 21 fF
+of line balance from one bitline to the other, which is enough to change the sequence of steps.
+The unpatched deck passed at the same corner.
+
+Three settings were tried on the stopped deck (one run each, three at a time): the largest step
+50 ps (112 s of wall time), trtol 3 (127 s) and gear steps (137 s). All three ran through, with a
+split of 371.6, 375.2 and 373.2 mV. The read bench now limits its step to 50 ps, the cheapest
+of them. On the unpatched macro at tt, -40 C this costs 111 s of CPU against 104 s, and moves
+access from 2.2422 to 2.2167 ns and the split from 536.4 to 531.8 mV; at 85 C access goes from
+2.7002 to 2.6847 ns and the split from 714.8 to 726.8 mV (``signoff sim signoff/sram.toml read
+--corner tt``). The other benches keep their 100 ps print step: the same kind of step can stop
+them too, and none has in the runs so far.
+
 Corners at their crossings
 --------------------------
 
