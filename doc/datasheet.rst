@@ -118,7 +118,7 @@ V_S of every row at VDD and keeps precharge on, so that no bitline current flows
 read stacks. When it samples SLEEP low it releases the holds and raises READY at the same edge,
 so the first access starts at the next rising edge. A host on the same clock that lowers SLEEP
 just after a rising edge gets its first read one period plus the read access later (13.1 ns at
-ss_cold in the CI run of commit ca70603). A SLEEP that falls just after a falling edge waits half a period more. A read
+ss_cold in the CI run of commit 9f67f8a). A SLEEP that falls just after a falling edge waits half a period more. A read
 presented together with SLEEP completes before the holds act.
 
 .. list-table:: Standby timing at the falling edges of CLK
@@ -155,15 +155,20 @@ fs_cold, the sense offset rows 40 samples at every corner.
 
 .. include:: datasheet_results.rst
 
-In that run two binding rows are missed. The write of 1 at ss_cold misses 2.0 ns in 7 of 20 mismatch
-samples, and 3 of them leave a cell unwritten, because the boosted word line reaches 1.22 to
-1.24 V against the 1.28 V that the slowest cells need (see the cell below). The write at ss,
-1.08 V, 85 C takes 2.174 ns, because the write of 0 waits for V_S to return at D5. The own row
-on device voltages with an all-ones word also misses, with 1.589 V at ss_cold, 1.32 V against
-1.56 V (under the kit's 1.6 V). All three stand in signoff/pending, as does the stretch row of
-standby leakage. A second boost capacitor switched by a supply monitor, and a write replica that
-ends the V_S dip, met both write rows in runs outside the sign-off but are not built (design
-notes, write of 1 with mismatch, and write of 0 at ss, 1.08 V, 85 C).
+In that run one binding row is missed: the write at ss, 1.08 V, 85 C takes 2.279 ns, because the
+write of 0 waits for V_S to return at D5, which the delay chain that times it holds back most at
+the hot end (design notes, write of 0 at ss, 1.08 V, 85 C). It stands in signoff/pending, as
+does the stretch row of standby leakage. The write of 1 is met with the cell sized to 4 sigma:
+the slowest of 20 samples writes in 1.854 ns at ss_cold, 1.929 ns at sf_hot and 1.547 ns at
+fs_cold (in the nominal runs at ss_cold and sf_hot the write of 0 is the slower one), and a
+lone 1 whose N1, N2 and N3 are 4 sigma out writes in 1.656 ns at ss_cold (own row write_sigma).
+With all ones written over all zeros at 1.32 V the row decoder and the written N3 see at most
+1.546 V (ss_cold), and with the checkerboard and the lone 1 at most 1.547 V (ff_hot), against
+the own 1.56 V. The own case of ff, 1.32 V, 85 C with the capacitors at wcs, outside the five
+corners, reaches 1.5805 V and stands in signoff/pending (design notes, corners at their
+crossings). The static noise margin in hold of the schematic cell is at least 356 mV (ff_hot, a
+stored 0), against the own 300 mV; it is 424, 455, 370 and 422 mV at tt, ss_cold, sf_hot and
+fs_cold.
 
 Model
 -----
@@ -205,15 +210,16 @@ Read access of the model, clock edge to DOUT, against supply at each corner's te
 
 Both plots come from ``make model-records`` (records/model_records.tcl), which runs ``signoff
 sim signoff/sram.toml model --corner CORNER`` at tt, ss_cold and ff_hot on the netlists of
-commit ca70603 and sweeps the model with each corner's parameters. They are
-model figures, not transistor runs. At ff_hot, 85 C the model gives 1.03 uA, beside the 1.10 uA
-of the leakage bench.
+commit 9f67f8a and sweeps the model with each corner's parameters. They are model figures, not
+transistor runs. At ff_hot, 85 C the model gives 2.33 uA, beside the 2.40 uA of the leakage
+bench in the CI run of the same commit.
 
 Lowest supply
 ~~~~~~~~~~~~~
 
 ``make supply-floor`` runs the checkerboard pattern and its inverse on the extracted macro
-below the specified supply, in steps of 0.1 V (transistor runs, netlists of commit ca70603).
+below the specified supply, in steps of 0.1 V (transistor runs, netlists of commit ca70603,
+with the first cell; this record has not been rerun with the cell sized to 4 sigma).
 Failures are part of the record:
 
 .. list-table::
@@ -285,21 +291,23 @@ capacitor kicked at D3, so N3 drives well above threshold. Probes of one row at 
 1.08 V showed that no width of N3 writes a 1 with the word line at VDD, while N3 at 1.5 um wrote
 95 of 96 cells at 1.24 V and all at 1.28 V (design notes, write of 1 at ss, -40 C).
 
-V_S as the row write assist. V_S is low only on the row being written, from D1 to D5, and at
-VDD in hold, read and standby. The margin of the assist is the write time against the 2 ns of
-the specification: in the CI run of commit ca70603 the slowest of 20 samples took 1.836 ns at
-sf_hot and 1.445 ns at fs_cold, and the model bench of that run puts the nominal write at tt at
-about 1.25 ns from WL (t_cell_write). At ss_cold
-the margin is negative for the slowest samples, which need the word line about 40 to 60 mV
-higher than the boost gives at 1.08 V. A higher boost would pass the 1.56 V held on the row
-decoder's devices at 1.32 V, which is why the row stands open.
+V_S as the row write assist. V_S is low only on the row being written, from D1 to D5, and at VDD
+in hold, read and standby. The margin of the assist is the write time against the 2 ns of the
+specification: in the CI run of commit 9f67f8a the slowest of 20 samples took 1.854 ns at
+ss_cold, 1.929 ns at sf_hot and 1.547 ns at fs_cold, and the model bench of that run puts the
+nominal write at tt at about 1.26 ns from WL (t_cell_write). The write of 1 at ss_cold, which
+the boost alone could not close for the first cell, now has 0.34 ns left with one cell 4 sigma
+out (1.656 ns), because the cell's N1 is long, N2 wide and Q and QB are drawn apart; the one 4.5
+um boost capacitor keeps the row decoder at or under 1.547 V at 1.32 V at every corner. The
+write of 0 at ss, 1.08 V, 85 C (2.279 ns) is the open row.
 
 Read stacks sized for bitline split. Each read stack of two 0.30/0.13 um devices carries the
-read current i_read (about 61 uA at tt) onto a bitline of about 35 fF (drawn array, precharge,
-write driver and sense input), both from the model bench of the CI run of commit ca70603. SAE fires two timer stages after
-RL rises, and in that run the smallest split at SAE is 340 mV at ss_cold, -40 C, against the 120 mV of the
-specification and a sense offset sigma of at most 9.6 mV. The read stacks never connect to Q or
-QB through a channel, so a read cannot disturb the cell.
+read current i_read (about 61 uA at tt) onto a bitline of about 37 fF (drawn array, precharge,
+write driver and sense input), both from the model bench of the CI run of commit 9f67f8a. SAE
+fires two timer stages after RL rises, and in that run the smallest split at SAE is 347 mV at
+ss_cold, -40 C, against the 120 mV of the specification and a sense offset sigma of at most 9.6
+mV. The read stacks never connect to Q or QB through a channel, so a read cannot disturb the
+cell.
 
 .. image:: bitline_split.png
 
@@ -314,22 +322,24 @@ returns.
 
 Both come from ``make waveforms`` (records/waveforms.tcl), which reruns the decks of ``signoff sim
 signoff/sram.toml read --corner ss_cold --at temp=85`` and ``write --corner ss_cold --samples 0``
-with their waveforms written out, on the netlists of commit ca70603
-(extracted array).
+with their waveforms written out, on the netlists of commit 9f67f8a (extracted array): access
+3.856 ns with the smallest split 548.7 mV, and the write of row 6 in 1.817 ns from WL rising.
 
 Leakage with subthreshold behaviour. In standby, WL and RL are at VSS, V_S, V_R and both
 bitlines at VDD. The read stacks then have no voltage across them, and a cell leaks through the
-off devices of its two inverters and through N3, whose drain on BL is at VDD. At ff, 85 C a cell
-holding 0 leaks 5.7 nA, of which 3.0 nA flows from BL through N3 into Q, and a cell holding 1
-leaks 2.3 nA (design notes, standby leakage at ff, 85 C). These are subthreshold currents,
-I = I0 exp((Vgs - Vt) / (n kT / q)), which rise steeply with temperature because Vt falls and
-kT / q grows. The model bench fits the cell's leakage between -40 and 85 C to an activation
-energy of about 0.24 eV; in the CI run of commit ca70603 a cell leaks about 57 pA at tt, 27 C
-and 4.0 nA at ff_hot, 85 C, so the array's 256 cells draw about 1.0 uA there (1.10 uA in the
-leakage bench of the same run), against the stretch target of 0.5 uA. A longer NMOS
-leaks more at these lengths in this kit, so the cell keeps minimum-length devices; a
-source-biased array ground that reached 0.42 uA on the schematic array is described in the
-design notes and waits for a drawn array with its own ground.
+off devices of its two inverters and through N3, whose drain on BL is at VDD. With the first
+cell, at ff, 85 C a cell holding 0 leaked 5.7 nA, of which 3.0 nA flowed from BL through N3 into
+Q, and a cell holding 1 leaked 2.3 nA (design notes, standby leakage at ff, 85 C). These are
+subthreshold currents, I = I0 exp((Vgs - Vt) / (n kT / q)), which rise steeply with temperature
+because Vt falls and kT / q grows. The model bench fits the cell's leakage between -40 and 85 C
+to an activation energy of about 0.19 eV; in the CI run of commit 9f67f8a a cell of the cell
+sized to 4 sigma leaks about 0.17 nA at tt, 27 C and 9.1 nA at ff_hot, 85 C, so the array's 256
+cells draw about 2.3 uA there (2.40 uA in the leakage bench of the same run), against the
+stretch target of 0.5 uA. The wider N2 and P2 of that cell leak more than the first cell's (1.10
+uA). A longer NMOS leaks more at these lengths in this kit, so the cell keeps its devices other
+than N1 at minimum length, and N1 is long for the write of 1 alone; a source-biased array ground
+that reached 0.42 uA on the schematic array with the first cell is described in the design notes
+and waits for a drawn array with its own ground.
 
 Layout
 ------

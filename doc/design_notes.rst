@@ -633,7 +633,11 @@ only starts when a core frees, which adds about 40 minutes of wall time at the e
 commit ca70603, which adds the model bench (five runs of about 7 CPU minutes), the all-ones
 write, the controller's bench and flow, and a second planted circuit fault (ten more reads),
 took 6,277 s and 527 CPU minutes for the whole ``.ci/run``, and 6,148 s and 523 CPU minutes for
-signoff/sram.toml.
+signoff/sram.toml. The CI run of commit 9f67f8a, which starts the six pattern runs
+first and adds the write_sigma and hold_margin benches, the lone 1 in each write sample and the
+read bench's 50 ps step, took 3,481 s and 405 CPU minutes for the whole ``.ci/run``, and 3,400 s
+and 403 CPU minutes for signoff/sram.toml (spec 2,818 s, planted faults 581 s). The wall time
+is within the 100 minutes that CI must keep; the 45 minutes and 240 CPU minutes are not.
 
 Write of 1 with mismatch at ss_cold
 -----------------------------------
@@ -1105,3 +1109,6 @@ The write of 0 is now the slow write at every corner, and with it the write row'
 at sf_hot (71 ps in the slowest sample); the write of 1 at ss_cold has 0.34 ns left at 4 sigma.
 The bitline split at ss_cold, -40 C was 340 mV with the first cell, and the longer bitline of the
 taller cell (12.33 fF of wire against 10.56 fF) has not reduced it.
+In the CI run of commit 9f67f8a, whose read bench limits its step to 50 ps (read bench stopped by
+the simulator), the split at ss_cold, -40 C is 347.4 mV and the access at ss_cold, 85 C
+3.856 ns; its slowest 20-sample writes, write_sigma, leakage and hold margin equal those above.

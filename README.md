@@ -63,8 +63,8 @@ goes through the kit's OpenROAD flow (flow/). doc/datasheet.rst is the reference
 
 ## Results
 
-The table below is signoff's spec/table.md of the CI run on a clean clone of commit ca70603
-(2026-12-25, `.ci/run`, ending SIGNOFF OPEN). Every transistor figure comes from the extracted
+The table below is signoff's spec/table.md of the CI run on a clean clone of commit 9f67f8a
+(2026-12-26, `.ci/run`, ending SIGNOFF OPEN). Every transistor figure comes from the extracted
 array with its wiring and coupling capacitance, driven by the schematic netlists of the
 periphery; signoff calls this "on the schematic" because the periphery has no layout. The model
 row compares the real-number model with a read of that macro at each corner, and the controller
@@ -72,17 +72,17 @@ rows come from Icarus and the kit's OpenROAD flow.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Read access, clock edge to valid DOUT, at both ends of the temperature range | at most 5 | 3.9111 | ns | ss_cold temp=85 | 1.6314 | 3.9111 | met on the schematic |
 | Checkerboard and its inverse written and read back at 100 MHz | at least 512 | 512 | bits | tt | 512 | 512 | met on the schematic |
 | Checkerboard and its inverse at 100 MHz, typical corner | at least 512 | 512 | bits | tt | 512 | 512 | met on the schematic |
-| Bitline split at sense enable, at both ends of the temperature range | at least 120 | 340.18 | mV | ss_cold temp=-40 | 340.18 | 818.38 | met on the schematic |
-| Sense-amplifier input offset sigma, untrimmed, schematic | at most 15 | 9.5909 | mV | ff_hot, sigma of 40 samples | 7.5484 | 9.5909 | met on the schematic |
-| Write of 0 and of 1 from WL rising, slowest mismatch sample | at most 2 | 5.6795 | ns | ss_cold sample 17 | 1.3737 | 5.6795 | missed on the schematic |
-| Wake-up from standby to the first correct read, data retained | at most 20 | 13.075 | ns | ss_cold | 11.793 | 13.075 | met on the schematic |
-| Average power at 100 MHz, reads and writes alternating | at most 500 | 424.53 | uW | tt | 424.53 | 424.53 | met on the schematic |
-| Array standby leakage, fast corner, 85 C | at most 0.5 | 1.1028 | uA | ff_hot | 1.1028 | 1.1028 | missed on the schematic (stretch) |
 | Checkerboard and its inverse at 1.0 V, typical corner | at least 512 | 512 | bits | tt vdd=1.0 | 512 | 512 | met on the schematic (stretch) |
-| Model read access against the extracted macro, absolute error | at most 10 | 1.72 | % | tt | 0.75 | 1.72 | met on the schematic |
+| Write of 0 and of 1 from WL rising, slowest mismatch sample | at most 2 | 1.9286 | ns | sf_hot sample 2 | 1.4782 | 1.9286 | met on the schematic |
+| Model read access against the extracted macro, absolute error | at most 10 | 1.71 | % | tt | 0.86 | 1.71 | met on the schematic |
+| Read access, clock edge to valid DOUT, at both ends of the temperature range | at most 5 | 3.8561 | ns | ss_cold temp=85 | 1.6194 | 3.8561 | met on the schematic |
+| Bitline split at sense enable, at both ends of the temperature range | at least 120 | 347.37 | mV | ss_cold temp=-40 | 347.37 | 865.82 | met on the schematic |
+| Sense-amplifier input offset sigma, untrimmed, schematic | at most 15 | 9.5912 | mV | ff_hot, sigma of 40 samples | 7.554 | 9.5912 | met on the schematic |
+| Wake-up from standby to the first correct read, data retained | at most 20 | 13.077 | ns | ss_cold | 11.797 | 13.077 | met on the schematic |
+| Average power at 100 MHz, reads and writes alternating | at most 500 | 427.16 | uW | tt | 427.16 | 427.16 | met on the schematic |
+| Array standby leakage, fast corner, 85 C | at most 0.5 | 2.3975 | uA | ff_hot | 2.3975 | 2.3975 | missed on the schematic (stretch) |
 | Standby controller, self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Standby controller outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Standby controller setup slack, slow and fast corners, 5% derate | at least 0 | 2.8124 | ns | tt | 2.8124 | 2.8124 | met |
@@ -90,22 +90,28 @@ rows come from Icarus and the kit's OpenROAD flow.
 | Standby controller routed with no violation | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Cells whose Q or QB differs from the stored word after standby and the first read, of 256 | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
 | Correct DOUT bits of a read presented together with SLEEP | at least 16 | 16 | bits | tt | 16 | 16 | met on the schematic |
-| Largest voltage across two terminals of a row-decoder device or a written N3, 40 mV under the 1.6 V limit of the kit's lv MOS | at most 1.56 | 1.5423 | V | ss_cold vdd=1.32 | 1.5061 | 1.5423 | met on the schematic |
-| Largest voltage across two terminals of a row-decoder device or a written N3 when a row of zeros takes all ones | at most 1.56 | 1.5893 | V | ss_cold vdd=1.32 | 1.5002 | 1.5893 | missed on the schematic |
+| Largest voltage across two terminals of a row-decoder device or a written N3, 40 mV under the 1.6 V limit of the kit's lv MOS | at most 1.56 | 1.5469 | V | ff_hot vdd=1.32 | 1.5094 | 1.5469 | met on the schematic |
+| Largest voltage across two terminals of a row-decoder device or a written N3 when a row of zeros takes all ones | at most 1.56 | 1.546 | V | ss_cold vdd=1.32 | 1.4968 | 1.546 | met on the schematic |
+| Write of a lone 1 over its inverse from WL at 50%, the far-end cell's N1, N2 and N3 shifted by 4 sigma together in the slowing direction, worst of the splits tried | at most 2 | 1.6561 | ns | ss_cold | 1.6561 | 1.6561 | met on the schematic |
+| Static noise margin in hold of the schematic cell, the smaller of its two states, by equal noise sources in series with the gates of the storage pair | at least 300 | 356.33 | mV | ff_hot | 356.33 | 454.67 | met |
 | Cells of the written row that end with the wrong value | at most 0 | 0 | cells | tt | 0 | 0 | met on the schematic |
-| Largest bump on a storage node of the rows beside the written row, of VDD | at most 10 | 4.2626 | % | ff_hot | 3.6862 | 4.2626 | met on the schematic |
-| Write driver released after the word line is below 10% of VDD | at least 0 | 0.38041 | ns | ff_hot | 0.38041 | 0.54397 | met on the schematic |
-| Sense-amplifier trip point on one column, largest magnitude of 40 samples | at most 60 | 24.673 | mV | ff_hot sample 9 | 0.0075 | 24.673 | met on the schematic |
-| Write of 0 and of 1 from WL rising at ss, 1.08 V, 85 C, nominal models | at most 2 | 2.1745 | ns | ss_cold temp=85 | 2.1745 | 2.1745 | missed on the schematic |
+| Largest bump on a storage node of the rows beside the written row, of VDD | at most 10 | 4.527 | % | fs_cold | 3.9494 | 4.527 | met on the schematic |
+| Write driver released after the word line is below 10% of VDD | at least 0 | 0.36664 | ns | ff_hot | 0.36664 | 0.56412 | met on the schematic |
+| Sense-amplifier trip point on one column, largest magnitude of 40 samples | at most 60 | 24.67 | mV | ff_hot sample 9 | 0.007 | 24.67 | met on the schematic |
+| Write of 0 and of 1 from WL rising at ss, 1.08 V, 85 C, nominal models | at most 2 | 2.2793 | ns | ss_cold temp=85 | 2.2793 | 2.2793 | missed on the schematic |
 
-Rows that are missed stand in signoff/pending with their reasons and attempts: the write of 1
-at ss_cold with mismatch (design notes, write of 1 with mismatch), the write at ss, 1.08 V, 85 C
-(design notes, write of 0 at ss, 1.08 V, 85 C), and the device voltages with an all-ones word
-(design notes, word line with all ones). The array alone (signoff/array.toml) passes DRC in the
-kit's KLayout deck, LVS and its standby bench, and the own rule script finds every N+ area
-within 19.70 um of a substrate tie and no wide-line spacing violation. The three planted faults
-of signoff/sram.toml and the layout fault of signoff/array.toml were all caught. The datasheet
-(doc/datasheet.rst) gives the figures of the same run per corner.
+One binding row is missed: the write at ss, 1.08 V, 85 C (2.279 ns), whose write of 0 waits for
+V_S to return through a delay chain that slows with temperature (design notes, write of 0 at ss,
+1.08 V, 85 C). It stands in signoff/pending with its attempts, beside the stretch row of standby
+leakage (2.40 uA), the own case of ff, 1.32 V, 85 C with the capacitors at wcs (1.5805 V on the
+boost against the own 1.56 V), the findings of the design review that are not fixed yet and the
+CI time budget. The write of 1 with mismatch, the write of one cell 4 sigma out and the device
+voltages with an all-ones word are met with the cell sized to 4 sigma (design notes, write of 1
+at 4 sigma). The array alone (signoff/array.toml) passes DRC in the kit's KLayout deck, LVS and
+its standby bench, and the own rule script finds every N+ area within 19.70 um of a substrate
+tie and no wide-line spacing violation. The three planted faults of signoff/sram.toml and the
+layout fault of signoff/array.toml were all caught. The datasheet (doc/datasheet.rst) gives the
+figures of the same run per corner.
 
 ## Tools
 
@@ -188,18 +194,18 @@ The first two need gnuplot (Debian package gnuplot-nox), which CI does not insta
 ## CI time
 
 `make test` runs the own tests, the own rule script and `signoff run` on each configuration.
-In the CI run of commit ca70603 on a machine of 8 cores, the whole `.ci/run` took 6,277 s
-(about 105 minutes) and 527 CPU minutes, `make test` 6,276 s, and the configurations took:
+In the CI run of commit 9f67f8a on a machine of 8 cores, the whole `.ci/run` took 3,481 s
+(about 58 minutes) and 405 CPU minutes, `make test` 3,480 s, and the configurations took:
 
 | Configuration | Wall (s) | CPU (min) |
 |---|---|---|
-| signoff/array.toml | 58 | 2.9 |
-| signoff/sram.toml | 6,148 | 523 |
+| signoff/array.toml | 39 | 1.9 |
+| signoff/sram.toml | 3,400 | 403 |
 
-About 4.5 CPU hours of signoff/sram.toml are the six pattern runs, and the last of them (the
-stretch row at 1.0 V) starts only when a core frees. The model bench adds about 35 CPU minutes
-and the second planted circuit fault about 27. The budget of 45 minutes and 240 CPU minutes is
-therefore missed, and ci_cpu_budget stands in signoff/pending. On a machine of 2 cores the same
-run would take about 4.5 hours, past the 120 minutes after which a run does not land. The CPU
+By the count of the design notes (cost of a sign-off), about 4.5 of those CPU hours are the six
+pattern runs, which start first, so that the shorter runs fill the cores around them. The spec
+check took 2,818 s and the three planted faults 581 s. The budget of 45 minutes and 240 CPU
+minutes is missed, and ci_cpu_budget stands in signoff/pending. On a machine of 2 cores the same
+run would take about 3.5 hours, past the 120 minutes after which a run does not land. The CPU
 time of one run of each bench and the attempts made are in the design notes (cost of a
 sign-off).
