@@ -218,8 +218,8 @@ Lowest supply
 ~~~~~~~~~~~~~
 
 ``make supply-floor`` runs the checkerboard pattern and its inverse on the extracted macro
-below the specified supply, in steps of 0.1 V (transistor runs, netlists of commit ca70603,
-with the first cell; this record has not been rerun with the cell sized to 4 sigma).
+below the specified supply, in steps of 0.1 V (transistor runs, netlists of commit 9f67f8a, the
+cell sized to 4 sigma; the first cell gave the same counts on the netlists of commit ca70603).
 Failures are part of the record:
 
 .. list-table::

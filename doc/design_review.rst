@@ -400,7 +400,8 @@ datasheet, which are not built yet, and stand in ``signoff/pending`` under revie
        85 C against 2.01 ns at -40 C.
      - serious
      - Open. A dip timed by a stage flat in temperature (D3) is part of the timer work, not
-       built yet.
+       built yet. With the cell sized to 4 sigma the write takes 2.279 ns (CI run of commit
+       9f67f8a).
      - row write_time_slow_hot, in signoff/pending
    * - C8
      - The boost rail sits 52 to 67 mV under VDD at the kick, and Q couples to QB through
