@@ -4,6 +4,7 @@
 
 set root [pwd]
 source [file join $root benches model_lib.tcl]
+source [file join $root benches spice_lib.tcl]
 
 proc fail {message} {
     puts stderr "model: $message"
@@ -28,17 +29,7 @@ set period 10.0
 set bits 16
 set rows 16
 
-# ngspice in the run folder, as in signoff's own runs
-set osdi [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
-set init [open [file join $work .spiceinit] w]
-puts $init "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset xtrtol=5"
-foreach model {mosvar psp103 psp103_nqs r3_cmc} { puts $init "osdi $osdi/$model.osdi" }
-close $init
-
-# d_cosim reads the controller from $root, unexpanded and in lower case
-set link [file join $work {$root}]
-file delete $link
-file link -symbolic $link $root
+if {[catch {spice_run_folder $work $root} message]} { fail $message }
 
 proc nodes {format count} {
     set list {}
@@ -110,20 +101,7 @@ proc deck_head {title {temperature ""}} {
 
 proc run_spice {name deck wanted} {
     global work
-    set handle [open [file join $work $name.sp] w]
-    puts $handle $deck
-    close $handle
-    set here [pwd]
-    cd $work
-    set failed [catch {exec ngspice -b $name.sp >& $name.log}]
-    cd $here
-    set handle [open [file join $work $name.log]]
-    set log [read $handle]
-    close $handle
-    if {$failed} { fail "ngspice stopped on $name.sp (see $name.log)" }
-    if {[regexp -nocase -line {^.*(error|failed!).*$} $log line]} {
-        fail "$name.sp: $line"
-    }
+    if {[catch {spice_run $work $name $deck} log]} { fail $log }
     # the deck echoes each figure as figure_NAME, apart from the lines of its measures
     set prefixed [lmap figure $wanted {string cat figure_ $figure}]
     if {[catch {printed_figures $log $prefixed} figures]} { fail "$name.sp: $figures" }

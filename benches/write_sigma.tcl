@@ -4,6 +4,7 @@
 
 set root [pwd]
 source [file join $root benches write_sigma_lib.tcl]
+source [file join $root benches spice_lib.tcl]
 
 proc fail {message} {
     puts stderr "write_sigma: $message"
@@ -37,35 +38,14 @@ set splits {
 
 if {[catch {cell_devices $netlist fag9t_array $cell} devices]} { fail $devices }
 
-# ngspice in the run folder, as in signoff's own runs
-set osdi [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
-set init [open [file join $work .spiceinit] w]
-puts $init "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset xtrtol=5"
-foreach model {mosvar psp103 psp103_nqs r3_cmc} { puts $init "osdi $osdi/$model.osdi" }
-close $init
-
-# d_cosim reads the controller from $root, unexpanded and in lower case
-set link [file join $work {$root}]
-file delete $link
-file link -symbolic $link $root
+if {[catch {spice_run_folder $work $root} message]} { fail $message }
 
 set slowest 0
 dict for {name split} $splits {
     if {[catch {shifted_deck $deck $header $env(SIGNOFF_NETLIST) $root $devices $split} text]} {
         fail $text
     }
-    set handle [open [file join $work $name.sp] w]
-    puts $handle $text
-    close $handle
-    set here [pwd]
-    cd $work
-    set failed [catch {exec ngspice -b $name.sp >& $name.log}]
-    cd $here
-    set handle [open [file join $work $name.log]]
-    set log [read $handle]
-    close $handle
-    if {$failed} { fail "ngspice stopped on $name.sp (see $name.log)" }
-    if {[regexp -nocase -line {^.*(error|failed!).*$} $log line]} { fail "$name.sp: $line" }
+    if {[catch {spice_run $work $name $text} log]} { fail $log }
     if {[catch {applied_shifts $log $devices $split} message]} { fail "$name.sp: $message" }
     if {[catch {printed_figures $log {watched_ns write_ns wrong_cells}} figures]} { fail "$name.sp: $figures" }
 
