@@ -261,9 +261,14 @@ row's V_R, switched by RL.
    * - Device
      - W/L (um)
      - Reason
-   * - P1, P2
+   * - P1
      - 0.30/0.13
-     - weak pull-ups, so that N3 wins a write of 0 and the V_S dip frees QB
+     - weak pull-up of Q, so that N3 wins a write of 0
+   * - P2
+     - 0.60/0.13
+     - pull-up of QB from V_S, twice P1 because QB carries the long N1 gate and the wide N2
+       drain: the dip frees QB faster, and QB rises faster once V_S returns (design notes,
+       write of 1 at 4 sigma)
    * - N1
      - 0.15/0.80
      - narrow and long, so that N3 can lift Q against it in a write of 1, with a threshold sigma

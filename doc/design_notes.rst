@@ -637,7 +637,9 @@ signoff/sram.toml. The CI run of commit 9f67f8a, which starts the six pattern ru
 first and adds the write_sigma and hold_margin benches, the lone 1 in each write sample and the
 read bench's 50 ps step, took 3,481 s and 405 CPU minutes for the whole ``.ci/run``, and 3,400 s
 and 403 CPU minutes for signoff/sram.toml (spec 2,818 s, planted faults 581 s). The wall time
-is within the 100 minutes that CI must keep; the 45 minutes and 240 CPU minutes are not.
+is within the 100 minutes that CI must keep; the 45 minutes and 240 CPU minutes are not. The CI
+run of commit bd1c755, whose model and write_sigma benches use signoff's ngspice start-up file,
+gave the same figures in 3,488 s and 408 CPU minutes.
 
 Write of 1 with mismatch at ss_cold
 -----------------------------------

@@ -64,7 +64,8 @@ goes through the kit's OpenROAD flow (flow/). doc/datasheet.rst is the reference
 ## Results
 
 The table below is signoff's spec/table.md of the CI run on a clean clone of commit 9f67f8a
-(2026-12-26, `.ci/run`, ending SIGNOFF OPEN). Every transistor figure comes from the extracted
+(2026-12-26, `.ci/run`, ending SIGNOFF OPEN); the CI run of commit bd1c755 on the same day gave
+the same table. Every transistor figure comes from the extracted
 array with its wiring and coupling capacitance, driven by the schematic netlists of the
 periphery; signoff calls this "on the schematic" because the periphery has no layout. The model
 row compares the real-number model with a read of that macro at each corner, and the controller
@@ -134,11 +135,12 @@ The project needs these tools, as installed on the machine it was built on:
 
 layout/fag9t_array.tcl draws the cell once in Magic and tiles it 16 x 16, mirrored in both
 directions, with a strap of substrate and well ties above and below the array (every N+ area
-lies within 19.70 um of a tie, against the 20 um of LU.b). The cell is 4.735 x 2.320 um. N1 lies
-on its side under its 0.80 um gate, and Q is wired along the top of the cell and QB along the
-bottom with the supplies between them, so that the extraction gives 0.101 fF from Q to QB. The
-row lines (WL, RL, V_R and V_S) run on Metal3, the bitlines, VDD and VSS on Metal2. The figure is rendered from the built GDS by
-doc/plot_layout.py.
+lies within 19.70 um of a tie, against the 20 um of LU.b, by the own rule script in the CI run
+of commit 9f67f8a). The cell is 4.735 x 2.320 um. N1 lies on its side under its 0.80 um gate,
+and Q is wired along the top of the cell and QB along the bottom with the supplies between them,
+so that the extraction gives 0.101 fF from Q to QB (design notes, write of 1 at 4 sigma). The
+row lines (WL, RL, V_R and V_S) run on Metal3, the bitlines, VDD and VSS on Metal2. The figure
+is rendered from the built GDS by doc/plot_layout.py.
 
 ## Use
 
@@ -194,17 +196,17 @@ The first two need gnuplot (Debian package gnuplot-nox), which CI does not insta
 ## CI time
 
 `make test` runs the own tests, the own rule script and `signoff run` on each configuration.
-In the CI run of commit 9f67f8a on a machine of 8 cores, the whole `.ci/run` took 3,481 s
-(about 58 minutes) and 405 CPU minutes, `make test` 3,480 s, and the configurations took:
+In the CI run of commit bd1c755 on a machine of 8 cores, the whole `.ci/run` took 3,488 s
+(about 58 minutes) and 408 CPU minutes, `make test` 3,487 s, and the configurations took:
 
 | Configuration | Wall (s) | CPU (min) |
 |---|---|---|
-| signoff/array.toml | 39 | 1.9 |
-| signoff/sram.toml | 3,400 | 403 |
+| signoff/array.toml | 40 | 2.0 |
+| signoff/sram.toml | 3,399 | 405 |
 
 By the count of the design notes (cost of a sign-off), about 4.5 of those CPU hours are the six
 pattern runs, which start first, so that the shorter runs fill the cores around them. The spec
-check took 2,818 s and the three planted faults 581 s. The budget of 45 minutes and 240 CPU
+check took 2,847 s and the three planted faults 551 s. The budget of 45 minutes and 240 CPU
 minutes is missed, and ci_cpu_budget stands in signoff/pending. On a machine of 2 cores the same
 run would take about 3.5 hours, past the 120 minutes after which a run does not land. The CPU
 time of one run of each bench and the attempts made are in the design notes (cost of a
