@@ -445,6 +445,25 @@ access from 2.2422 to 2.2167 ns and the split from 536.4 to 531.8 mV; at 85 C ac
 --corner tt``). The other benches keep their 100 ps print step: the same kind of step can stop
 them too, and none has in the runs so far.
 
+Offset test stopped by the simulator
+------------------------------------
+
+The CI run of commit 5618636 stopped in the offset test, because the known-answer deck
+planted_zero printed no figures. The CI run of commit bd1c755, which has the same test and
+circuits, had passed it. The deck itself is not at fault. Run 35 times in a row on one machine, a copy of the
+planted deck (a 0.7 mV plant, search range 0.352 ns) ended 12 times with "Internal Error:
+incomplete CKTunsetup()" and exit 1, always at the same transient of the search, and never when
+run with echo lines added, which only move memory. The same copy ran 35 times without a stop on
+Sparse 1.3 instead of KLU, 42 times without alterparam and reset, and 35 times with the lossless
+line that lags DOUT replaced by a resistor. The stop therefore needs all three: KLU, the
+re-parse of alterparam and reset, and a transmission line. Only the test decks have that line,
+as the fixture that delays one DOUT edge by a known time, and the bench ran 35 times at tt
+without a stop.
+
+The test decks now run on Sparse 1.3 (48 runs of the four planted decks without a stop), and a
+test case that prints nothing now shows the simulator's first error line. The bench keeps KLU.
+Its results do not depend on the solver (offset -0.277 mV at tt on both).
+
 Corners at their crossings
 --------------------------
 

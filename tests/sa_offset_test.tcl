@@ -38,7 +38,10 @@ proc write_deck {name source params} {
     puts $out ".lib [file join $kit libs.tech ngspice models cornerMOSlv.lib] mos_tt"
     puts $out ".include [file join $kit libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]"
     puts $out ".temp 27"
-    puts $out ".option reltol=1e-3 klu"
+    # ngspice 45 on KLU ends some of these runs after alterparam and reset with "incomplete
+    # CKTunsetup()", and only when the deck holds the lossless line that lags DOUT, so the test
+    # decks run on Sparse while the bench, which has no such line, keeps KLU
+    puts $out ".option reltol=1e-3 sparse"
     foreach line [lrange $lines 1 end] {
         if {[regexp -nocase {^\.include\s+(\S+)} $line -> path] && [file pathtype $path] eq "relative"} {
             set line ".include [file normalize [file join [file dirname $source] $path]]"
@@ -72,7 +75,9 @@ proc run_case {name source params} {
         return [list ok $figures]
     }
     set message ""
-    regexp -line {^error: .*$} $text message
+    if {![regexp -line {^error: .*$} $text message]} {
+        regexp -line {^.*(?:Error|error).*$} $text message
+    }
     return [list failed $message]
 }
 
@@ -97,7 +102,7 @@ set straight [list reach 0.35n shape 0 lag ${lag}n]
 # the amplifier as it is, for the base of the shifts and edges below
 lassign [run_case planted_zero $planted [concat {plant 0} $straight]] status base
 if {$status ne "ok"} {
-    report planted_zero 0 "no figures printed"
+    report planted_zero 0 "no figures printed ($base)"
     exit 1
 }
 set base_offset [dict get $base offset_mv]
@@ -112,7 +117,7 @@ report planted_zero [expr {[near [dict get $base offset_magnitude_mv] [expr {abs
 foreach {name plant shape late} {planted_plus 0.02 1 rise planted_minus -0.02 2 fall} {
     lassign [run_case $name $planted [list plant $plant reach 0.35n shape $shape lag ${lag}n]] status figures
     if {$status ne "ok"} {
-        report $name 0 "no figures printed"
+        report $name 0 "no figures printed ($figures)"
         continue
     }
     set offset [dict get $figures offset_mv]
