@@ -286,6 +286,8 @@ write_file pattern.sp $text
 # The largest time step is 50 ps: with 100 ps, a run at tt, -40 C stepped across the whole
 # self-timed kick edge and then stopped with "Timestep too small" (design notes, read bench
 # stopped by the simulator).
+# The access flag's margin is the time from D8 falling to the next rising edge, after the write
+# and after the first read, the smaller of the two.
 set word 0x5a3c
 set read_word $word
 set cycles [list [list 1 1 0 [inverse $word]] {1 0 0 0} {1 0 15 0}]
@@ -296,7 +298,7 @@ set initial [lrepeat $rows 0]
 lset initial 15 $word
 append text "
 [initial_state $initial $word]
-.save v(vdd) v(clk) v(xtop.xmacro.sae) [nodes v(dout%d) $bits] [nodes v(xtop.xmacro.bl%d) $bits] [nodes v(xtop.xmacro.blb%d) $bits]
+.save v(vdd) v(clk) v(xtop.xmacro.sae) v(xtop.xmacro.d8) [nodes v(dout%d) $bits] [nodes v(xtop.xmacro.bl%d) $bits] [nodes v(xtop.xmacro.blb%d) $bits]
 .tran 100p [ns $stop] 0 50p uic
 .control
 run
@@ -331,9 +333,12 @@ end
 "
     }
 }
-append text "let access_ns = access * 1e9
+append text "meas tran flag_clear0 when v(xtop.xmacro.d8)=half fall=1 td=[ns [edge_time 0]]
+meas tran flag_clear1 when v(xtop.xmacro.d8)=half fall=1 td=[ns [edge_time 1]]
+let access_flag_margin_ns = min(clock1 - flag_clear0, clock2 - flag_clear1) * 1e9
+let access_ns = access * 1e9
 let split_mv = split * 1e3
-print access_ns split_mv wrong_bits
+print access_ns split_mv wrong_bits access_flag_margin_ns
 .endc
 .end
 "

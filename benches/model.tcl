@@ -150,7 +150,7 @@ for {set b 0} {$b < $bits} {incr b} {
 append deck "v_ready ready_in 0 {vdd}\nxbuf_ready ready ready_in vdd 0 sg13g2_buf_2\n"
 foreach name {pch_hold vs_hold vr_hold} { append deck "xbuf_$name $name 0 vdd 0 sg13g2_buf_2\n" }
 append deck "xctrl clk en we a0 a1 a2 a3 [nodes din%d $bits] ready pch_hold vs_hold vr_hold"
-append deck " d1 d2 d3 d5 d6 d7 d8 start ra0 ra1 ra2 ra3 [nodes wd%d $bits] rden vsen wlen kicken"
+append deck " d1 d2 d3 d4 d5 d6 d7 d8 start ra0 ra1 ra2 ra3 [nodes wd%d $bits] rden vsen wlen kicken"
 append deck " sae wen pchoff vdd 0 fag9t_ctrl\n"
 append deck "xtimer start d1 d2 d3 d4 d5 d6 d7 d8 vdd 0 fag9t_timer\n"
 append deck "xwctrl start d1 d2 d3 d4 d5 d6 d7 d8 0 fag9t_ctrl_wires\n"

@@ -186,9 +186,9 @@ module fag9t_model (
         tap[5] = tap[4] + stage_short;
         for (int k = 6; k <= 8; k++) tap[k] = tap[5] + (k - 5) * stage;
 
-        // read: RL from D1 to D5, SAE from D3 to D5
+        // read: RL from D1 to D4, SAE from D3 to D5
         rl_rise  = tap[1] + rden;
-        rl_fall  = tap[5] + rden;
+        rl_fall  = tap[4] + rden;
         sae_rise = tap[3] + sae;
         sae_fall = tap[5] + sae;
 

@@ -1,6 +1,6 @@
 * fag9t_ctrl: input registers, access qualification and sequence gates
 
-.subckt fag9t_ctrl CLK EN WE A0 A1 A2 A3 DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 DIN10 DIN11 DIN12 DIN13 DIN14 DIN15 READY PCH_HOLD VS_HOLD VR_HOLD D1 D2 D3 D5 D6 D7 D8 START RA0 RA1 RA2 RA3 WD0 WD1 WD2 WD3 WD4 WD5 WD6 WD7 WD8 WD9 WD10 WD11 WD12 WD13 WD14 WD15 RDEN VSEN WLEN KICKEN SAE WEN PCHOFF VDD VSS
+.subckt fag9t_ctrl CLK EN WE A0 A1 A2 A3 DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 DIN10 DIN11 DIN12 DIN13 DIN14 DIN15 READY PCH_HOLD VS_HOLD VR_HOLD D1 D2 D3 D4 D5 D6 D7 D8 START RA0 RA1 RA2 RA3 WD0 WD1 WD2 WD3 WD4 WD5 WD6 WD7 WD8 WD9 WD10 WD11 WD12 WD13 WD14 WD15 RDEN VSEN WLEN KICKEN SAE WEN PCHOFF VDD VSS
 
 * clock
 xck CK CLK VDD VSS sg13g2_buf_8
@@ -39,6 +39,7 @@ xrd READ WEQ START VDD VSS sg13g2_nor2b_1
 xwr WRITE START WEQ VDD VSS sg13g2_and2_1
 
 * inverted taps and holds
+xd4 D4B D4 VDD VSS sg13g2_inv_1
 xd5 D5B D5 VDD VSS sg13g2_inv_1
 xd6 D6B D6 VDD VSS sg13g2_inv_1
 xd7 D7B D7 VDD VSS sg13g2_inv_1
@@ -46,11 +47,14 @@ xhp PHB PCH_HOLD VDD VSS sg13g2_inv_1
 xhs VSHB VS_HOLD VDD VSS sg13g2_inv_1
 xhr VRHB VR_HOLD VDD VSS sg13g2_inv_1
 
-* read: RL and VR from D1 to D5, SAE from D3 to D5
-xrden RDENI READ D1 D5B VRHB VDD VSS sg13g2_and4_1
+* read: RL and VR from D1 to D4, SAE from D3 to D5
+* RL ends a stage after SAE, once the amplifiers have decided, so that the falling line of each
+* column stops well above VSS
+xrden RDENI READ D1 D4B VRHB VDD VSS sg13g2_and4_1
 xrdenb RDEN RDENI VDD VSS sg13g2_buf_2
-xsae SAEI READ D3 D5B VDD VSS sg13g2_and3_1
-xsaeb SAE SAEI VDD VSS sg13g2_buf_4
+xsae SAEI READ D3 D5B VDD VSS sg13g2_and3_2
+* 16 amplifiers and 12 fF of wire, about 125 fF, which a buf_4 took 430 ps to raise
+xsaeb SAE SAEI VDD VSS sg13g2_buf_16
 
 * write: VS low from D1 to D5, WL lifted from D3 to D6, WL from D2 to D7, BL driven until the
 * access flag clears at D8

@@ -130,15 +130,22 @@ set figures [run_bench pattern_clean $bench_text(pattern.sp) [stand_in [pattern_
 expect pattern_clean $figures correct_bits 512 0.1
 
 # read: DOUT edges of each read spread over 0.75 ns in either order, the last 1.75 ns after
-# its clock edge in one read and 1.9 ns in the other; splits of 300 mV but one of 150 mV
-proc read_case {name order worst_read narrow_read narrow_bit stuck {wrong_bit -1}} {
+# its clock edge in one read and 1.9 ns in the other; splits of 300 mV but one of 150 mV.
+# D8 rises 5 ns after the write's edge and the first read's, and falls at the given times after
+# them; a time of 0 leaves it high.
+proc read_case {name order worst_read narrow_read narrow_bit stuck {wrong_bit -1} {flag_clears {7.0 7.0}}} {
     global bits bench_text read_word read_cycles
     set douts {}
     set sae {}
     foreach {cycle expected} $read_cycles {
         lappend sae [list [expr {[edge_time $cycle] + 1.2 - 0.025}] 1.2] [list [expr {[edge_time $cycle] + 2.5}] 0]
     }
-    set inner [list sae [wave 0 $sae]]
+    set d8 {}
+    foreach cycle {0 1} clear $flag_clears {
+        lappend d8 [list [expr {[edge_time $cycle] + 5}] 1.2]
+        if {$clear > 0} { lappend d8 [list [expr {[edge_time $cycle] + $clear - 0.025}] 0] }
+    }
+    set inner [list sae [wave 0 $sae] d8 [wave 0 $d8]]
     for {set b 0} {$b < $bits} {incr b} {
         set changes {}
         set bl {}
@@ -179,6 +186,14 @@ set figures [read_case read_stuck rising $second $first 3 5]
 expect read_stuck $figures access_ns 10 0.01
 expect read_stuck $figures wrong_bits 1 0.1
 expect read_rising [read_case read_rising rising $first $first 3 -1] wrong_bits 0 0.1
+
+# access flag: the smaller margin to the next edge, after the write in one case and after the
+# read in the other, and none when D8 stays high after the read
+expect flag_after_write [read_case flag_after_write rising $first $first 3 -1 -1 {7.4 7.0}] \
+    access_flag_margin_ns 2.6 0.01
+expect flag_after_read [read_case flag_after_read rising $first $first 3 -1 -1 {7.0 7.6}] \
+    access_flag_margin_ns 2.4 0.01
+expect_void flag_stuck [read_case flag_stuck rising $first $first 3 -1 -1 {7.0 0}]
 
 # write: the checkerboard row and then the lone-1 row each take their inverse. Every cell settles
 # some time after its word line at 50%, the worst in the write of 0 of the first write in one case

@@ -113,14 +113,14 @@ expect_figures "temperature alone leaves the access" [run hot read_access_tb $ty
 
 # supply current: leakage, and each access's charge over the 3.74 ns to D8
 expect_figures "current, typical" [run current model_current_tb $typical] \
-    {idle_na 256.00 0.01 write_ua 115.764 0.005 read_ua 161.753 0.005 \
+    {idle_na 256.00 0.01 write_ua 115.764 0.005 read_ua 135.015 0.005 \
      write_window_ns 3.740 0.0015 read_window_ns 3.740 0.0015}
 expect_figures "current at 85 C" [run current_hot model_current_tb $typical +temp_c=85] \
-    {idle_na 2290.60 0.05 write_ua 117.799 0.005 read_ua 163.788 0.005}
+    {idle_na 2290.60 0.05 write_ua 117.799 0.005 read_ua 137.050 0.005}
 expect_figures "current at -40 C" [run current_cold model_current_tb $typical +temp_c=-40] \
     {idle_na 5.2412 0.001}
 expect_figures "current at 1.08 V" [run current_low model_current_tb $typical +vdd_v=1.08] \
-    {idle_na 256.00 0.01 write_ua 90.775 0.005 read_ua 126.815 0.005 write_window_ns 4.2952 0.0015}
+    {idle_na 256.00 0.01 write_ua 90.775 0.005 read_ua 105.862 0.005 write_window_ns 4.2952 0.0015}
 
 # reads and writes that the model must give as unknown
 expect_failure "split under split_min" [run weak read_access_tb [variant weak {i_read_ua 3}]] \
