@@ -101,3 +101,9 @@ model-records: all
 .PHONY: waveforms
 waveforms: all
 	$(TCLSH) records/waveforms.tcl
+
+# delay and reset of the temperature-flat timer stage over process, supply and temperature, with
+# its resistor options, trim and mismatch, into build/records
+.PHONY: timer-flat
+timer-flat:
+	$(TCLSH) records/timer_flat.tcl

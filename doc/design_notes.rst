@@ -1133,3 +1133,145 @@ taller cell (12.33 fF of wire against 10.56 fF) has not reduced it.
 In the CI run of commit 9f67f8a, whose read bench limits its step to 50 ps (read bench stopped by
 the simulator), the split at ss_cold, -40 C is 347.4 mV and the access at ss_cold, 85 C
 3.856 ns; its slowest 20-sample writes, write_sigma, leakage and hold margin equal those above.
+
+Temperature-flat timer stage
+----------------------------
+
+The timer's stages take their delay from a long-channel NMOS discharging a gate load, and the
+chain is about 35 % slower at 85 C than at -40 C. The write of 1 at ss, 1.08 V, -40 C needs the
+V_S dip as long as it is, while at ss, 1.08 V, 85 C the same chain stretches the write of 0 to
+2.28 ns against its 2.0 ns limit. ``fag9t_timer_flat`` (in the timer's netlist) times the return
+of V_S with a delay that holds over temperature, set to the chain's delay at ss_cold.
+
+IN drives an inverter (INB) and a wide driver (DRV), which charges a 132 um2 MIM capacitor
+through a series pair of poly resistors, XR1 (rppd, 1.0/22.85 um) and XR2 (rhigh, 2.0/0.7 um).
+A long-channel inverter (XP1 4.5/0.5 um, XN1 1.5/0.5 um) senses the RC node, and two short
+inverters sharpen its edge into a NOR with INB, so OUT is IN and the sensed ramp. When IN falls,
+INB turns OUT off two gates later and XNR empties the capacitor, so the reset does not wait for
+the RC node.
+
+The RC node passes the threshold at about 0.2 V/ns. Short-channel inverters and Schmitt triggers
+were tried on this ramp in probe runs at ss, 1.08 V. Their trip points on the ramp lay 0.15 to
+0.3 V above their DC switching points and fell by about 50 mV from -40 to 85 C, because at ss and
+1.08 V the transistors are faster when hot, and that alone made T 5 to 10 % shorter at 85 C. The
+long-channel inverter has the gain to switch within about 0.14 V of its DC point, and that offset
+hardly moves with temperature. Its pull-up is three times as wide as its pull-down, because in
+the probes its trip point on a 0.27 V/ns ramp then moved by less than 5 mV over temperature at
+ss and tt (it falls with a balanced inverter and rises with a stronger pull-up).
+
+A Schmitt trigger is not used, because its trip point is what moved with temperature. The two
+inverters after the sensing inverter give OUT a single edge of 53 to 120 ps, and every run of the
+record checks that OUT stays below 10 % of the supply until 150 ps before its edge and above 90 %
+from 150 ps after it until IN falls. Supply noise during the ramp is not simulated, and the
+stage has no hysteresis against it.
+
+Delay and reset
+~~~~~~~~~~~~~~~
+
+T is from IN rising to OUT rising and the reset from IN falling to OUT falling, both at 50 % of
+the supply. IN comes from a sg13g2_buf_1 with 100 ps edges, and OUT drives 3 fF of wire, a
+sg13g2_inv_1, a fag9t_timer_stage and one input of a sg13g2_and4_2. The figures in this section
+come from ``make timer-flat``, which writes build/records/timer_flat_corners.csv and
+build/records/timer_flat_options.csv, except those marked as probe runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner (MOS, resistor and capacitor)
+     - Supply
+     - T at -40 / 27 / 85 C (ns)
+     - Spread of T
+     - Reset, worst (ns)
+     - OUT rise / fall, worst (ps)
+   * - tt, typ, typ
+     - 1.20 V
+     - 1.489 / 1.501 / 1.529
+     - 2.7 %
+     - 0.103
+     - 85 / 79
+   * - tt, typ, typ
+     - 1.08 V
+     - 1.605 / 1.605 / 1.621
+     - 1.0 %
+     - 0.126
+     - 99 / 93
+   * - ss, wcs, wcs
+     - 1.08 V
+     - 2.001 / 1.989 / 1.996
+     - 0.6 %
+     - 0.157
+     - 120 / 107
+   * - ff, bcs, bcs
+     - 1.32 V
+     - 1.143 / 1.165 / 1.200
+     - 5.0 %
+     - 0.073
+     - 62 / 64
+   * - ff, bcs, bcs
+     - 1.08 V
+     - 1.278 / 1.286 / 1.310
+     - 2.5 %
+     - 0.102
+     - 80 / 82
+
+T at ss_cold is 2.001 ns. The reset is at most 0.157 ns, within the 0.2 ns that lets the whole
+timer clear together when START falls, and every edge of OUT is under 150 ps. A second pulse
+after 5 ns low gives the same T within 0.4 ps, and a 1 ns pulse, shorter than T, leaves OUT below
+15 mV at every corner.
+
+Choice of resistor
+~~~~~~~~~~~~~~~~~~
+
+Each option was sized for about 2.0 ns at ss_cold with the same capacitor, and its spread is that
+of T from -40 to 85 C in percent of the least T.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Resistor
+     - Squares
+     - Spread at ss, 1.08 V
+     - Spread at tt, 1.20 V
+   * - rppd 1.0/25.8 um
+     - 25.8
+     - 1.75 %
+     - 4.68 %
+   * - rhigh 0.5/1.7 um
+     - 3.4
+     - 20.2 %
+     - 17.6 %
+   * - rppd 1.0/22.85 um and rhigh 2.0/0.7 um
+     - 22.85 and 0.35
+     - 0.56 %
+     - 2.72 %
+
+rhigh falls by about 0.23 %/K and T follows it. rppd rises by about 0.017 %/K, and rhigh in
+series with it at about a tenth of the resistance cancels that, so the pair is used. The stage
+takes 22.85 squares of rppd, 0.35 squares of rhigh and 132 um2 of MIM (11.5 by 11.5 um), besides
+15 transistors.
+
+The remaining spread has these sources, taken from the split of T into the driver (IN to DRV),
+the ramp (DRV to the RC node at half the supply) and the sensing gates (the rest):
+
+* The ramp, which holds the resistor pair, the capacitor and the driver's on-resistance, changes
+  by less than 0.6 % at every corner (1.4355 to 1.4431 ns at ss, 1.08 V). The MIM's temperature
+  coefficient (3.6 ppm/K) accounts for under 0.05 % of it.
+* The driver's delay changes by at most 2.2 ps.
+* The sensing gates are the main remainder. At ss, 1.08 V their part is 0.458, 0.445 and 0.448 ns
+  at -40, 27 and 85 C. At tt, 1.2 V it grows by 37 ps and at ff, 1.32 V by 58 ps from -40 to 85 C,
+  because at these corners the transistors are slower when hot. That gives the 5.0 % at ff,
+  1.32 V. In a probe run a narrower sensing pull-up (3.5 um) took it to 4.2 % but opened 1.1 %
+  at ss, 1.08 V, and was not kept.
+
+Trim and mismatch
+~~~~~~~~~~~~~~~~~
+
+At ss_cold T is 1.897, 2.001 and 2.104 ns with XR1 20.85, 22.85 and 24.85 um long, so T moves
+by 51.8 ps for each micrometre of XR1 (2.6 % a micrometre).
+
+The kit's mismatch sections cover both resistors (sheet resistance, width and length) and the
+MIM (area), as well as the transistors. Over 30 samples at ss_cold (mismatch sections of mos_ss,
+res_wcs and cap_wcs, seeds 1 to 30) the mean of T is 2.010 ns and its standard deviation 15.6 ps
+(0.78 %).
+
+The stage is not yet wired into ``fag9t_timer``, so the write benches have not run with it.
