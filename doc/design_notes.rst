@@ -1271,7 +1271,8 @@ by 51.8 ps for each micrometre of XR1 (2.6 % a micrometre).
 
 The kit's mismatch sections cover both resistors (sheet resistance, width and length) and the
 MIM (area), as well as the transistors. Over 30 samples at ss_cold (mismatch sections of mos_ss,
-res_wcs and cap_wcs, seeds 1 to 30) the mean of T is 2.010 ns and its standard deviation 15.6 ps
-(0.78 %).
+res_wcs and cap_wcs, seeds 1 to 30) the mean of T is 2.007 ns and its standard deviation 20.0 ps
+(1.0 %). The record does not split the sigma between the transistors, the resistors and the
+capacitor.
 
 The stage is not yet wired into ``fag9t_timer``, so the write benches have not run with it.

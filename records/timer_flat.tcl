@@ -28,11 +28,11 @@ close $handle
 
 # run folders
 set queue {}
-proc prepare {name corner netlist_text {seed 1}} {
+proc prepare {name corner netlist_text} {
     global work pdk deck queue
     set folder [file join $work $name]
     file mkdir $folder
-    foreach {file text} [list .spiceinit [flat_spiceinit $pdk $seed] corner.inc $corner \
+    foreach {file text} [list .spiceinit [flat_spiceinit $pdk] corner.inc $corner \
                              netlist.inc $netlist_text timer_flat.sp $deck] {
         set handle [open [file join $folder $file] w]
         puts -nonewline $handle $text
@@ -107,7 +107,7 @@ foreach length $lengths {
     prepare length_$length [flat_corner $pdk ss wcs wcs -40 1.08] [flat_netlist $netlist $resistor]
 }
 for {set seed 1} {$seed <= $samples} {incr seed} {
-    prepare mismatch_$seed [flat_corner $pdk ss wcs wcs -40 1.08 1] $netlist $seed
+    prepare mismatch_$seed [flat_corner $pdk ss wcs wcs -40 1.08 $seed] $netlist
 }
 run_queue
 

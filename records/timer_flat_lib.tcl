@@ -3,30 +3,33 @@
 
 source [file join [file dirname [info script]] records_lib.tcl]
 
-# ngspice start-up file of every run: the kit's compiled models, one thread and a fixed seed
-proc flat_spiceinit {pdk seed} {
+# ngspice start-up file of every run: the kit's compiled models and one thread
+proc flat_spiceinit {pdk} {
     set osdi [file join $pdk ihp-sg13g2 libs.tech ngspice osdi]
-    set text "set num_threads=1\nset ng_nomodcheck\nset rndseed=$seed\n"
+    set text "set num_threads=1\nset ng_nomodcheck\n"
     foreach model {mosvar psp103 psp103_nqs r3_cmc} {
         append text "osdi [file join $osdi $model.osdi]\n"
     }
     return $text
 }
 
-# kit libraries, temperature and supply of one run; mismatch picks the kit's mismatch sections
-proc flat_corner {pdk process res cap temp vdd {mismatch 0}} {
+# kit libraries, temperature and supply of one run; a seed of 1 or more draws one sample from the
+# kit's mismatch sections. The seed goes in as an option, because rndseed in the start-up
+# file did not make the draws repeat.
+proc flat_corner {pdk process res cap temp vdd {seed 0}} {
     if {$process ni {tt ss ff}} { error "no MOS corner $process" }
     if {$res ni {typ wcs bcs} || $cap ni {typ wcs bcs}} { error "no resistor or capacitor corner $res, $cap" }
     if {![string is double -strict $temp] || ![string is double -strict $vdd] || $vdd <= 0} {
         error "temperature $temp and supply $vdd must be numbers"
     }
-    set suffix [expr {$mismatch ? "_mismatch" : ""}]
+    if {![string is integer -strict $seed] || $seed < 0} { error "the seed $seed is no count" }
+    set suffix [expr {$seed ? "_mismatch" : ""}]
     set models [file join $pdk ihp-sg13g2 libs.tech ngspice models]
     set text ".lib [file join $models cornerMOSlv.lib] mos_$process$suffix\n"
     append text ".lib [file join $models cornerRES.lib] res_$res$suffix\n"
     append text ".lib [file join $models cornerCAP.lib] cap_$cap$suffix\n"
     append text ".include [file join $pdk ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]\n"
-    append text ".temp $temp\n.param vdd=$vdd\n"
+    append text ".option seed=[expr {max($seed, 1)}]\n.temp $temp\n.param vdd=$vdd\n"
     return $text
 }
 

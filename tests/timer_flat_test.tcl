@@ -54,10 +54,14 @@ check "the rest of the stage is kept" [expr {[string match *XPD* $variant] && [s
 check "a netlist without the stage fails" [fails {flat_netlist ".subckt other A\n.ends other\n" "XR1 A B"}]
 
 # corner headers
-set corner [flat_corner /kit ss wcs wcs -40 1.08 1]
+set corner [flat_corner /kit ss wcs wcs -40 1.08 7]
 check "mismatch sections" [expr {[string match "*mos_ss_mismatch*" $corner] && [string match "*res_wcs_mismatch*" $corner]
                                  && [string match "*cap_wcs_mismatch*" $corner]}]
-check "temperature and supply" [expr {[string match "*.temp -40\n*" $corner] && [string match "*vdd=1.08*" $corner]}]
+check "temperature, supply and seed" [expr {[string match "*.temp -40\n*" $corner] && [string match "*vdd=1.08*" $corner]
+                                           && [string match "*.option seed=7\n*" $corner]}]
+set corner [flat_corner /kit tt typ typ 27 1.2]
+check "nominal sections without a seed" [expr {![string match "*mismatch*" $corner] && [string match "*mos_tt\n*" $corner]}]
+check "a negative seed fails" [fails {flat_corner /kit tt typ typ 27 1.2 -1}]
 check "an unknown corner fails" [fails {flat_corner /kit sf typ typ 27 1.2}]
 
 # the deck against a stand-in stage at tt, 1.2 V, 27 C: DRV crosses 0.6 V at 1.3 ns and RC at
@@ -98,7 +102,7 @@ r_out out_s OUT 10
     foreach {name out} [list clean $clean dip $dip] {
         set folder [file join $work $name]
         file mkdir $folder
-        foreach {file content} [list .spiceinit [flat_spiceinit $env(PDK_ROOT) 1] \
+        foreach {file content} [list .spiceinit [flat_spiceinit $env(PDK_ROOT)] \
                                     corner.inc [flat_corner $env(PDK_ROOT) tt typ typ 27 1.2] \
                                     netlist.inc [stand_in $out] timer_flat.sp $deck] {
             set handle [open [file join $folder $file] w]
