@@ -192,7 +192,7 @@ dict with control {}
 # times of the read from its clock edge and of the write from its own
 set t_clk_start [expr {($start_read - $clock1) * 1e9}]
 set t_stage [expr {($d4_read - $d1_read) / 3.0 * 1e9}]
-set t_stage_short [expr {($d5_read - $d4_read) * 1e9}]
+set t_dip [expr {($d5_read - $d1_read) * 1e9}]
 set t_d1_rden [expr {($rden_rise - $d1_read) * 1e9}]
 set t_sae [expr {($sae_rise - $d3_read) * 1e9}]
 set t_d2_wlen [expr {($wlen_rise - $d2_write) * 1e9}]
@@ -367,7 +367,7 @@ set params [file join $work params.txt]
 set handle [open $params w]
 puts $handle "# model parameters at corner $corner, written by benches/model.tcl from its block runs"
 foreach {name value} [list vdd_v $vdd temp_c $temp t_clk_start_ns $t_clk_start t_stage_ns $t_stage \
-        t_stage_short_ns $t_stage_short t_rden_ns $t_rden t_sae_ns $t_sae t_wl_ns $t_wl \
+        t_dip_ns $t_dip t_rden_ns $t_rden t_sae_ns $t_sae t_wl_ns $t_wl \
         t_cell_write_ns $t_cell_write i_read_ua $i_read c_bl_ff $c_bl t_sense_ns $t_sense \
         v_sense_ref_mv 200 tau_sense_ns $tau_sense t_out_ns $t_out split_min_mv 120 \
         i_cell_leak_na $i_cell_leak ea_ev $ea vt_v $vt alpha $alpha] {

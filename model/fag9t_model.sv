@@ -34,7 +34,7 @@ module fag9t_model (
 
     // parameter file
     string names [PARAMETERS] = '{
-        "vdd_v", "temp_c", "t_clk_start_ns", "t_stage_ns", "t_stage_short_ns", "t_rden_ns",
+        "vdd_v", "temp_c", "t_clk_start_ns", "t_stage_ns", "t_dip_ns", "t_rden_ns",
         "t_sae_ns", "t_wl_ns", "t_cell_write_ns", "i_read_ua", "c_bl_ff", "t_sense_ns",
         "v_sense_ref_mv", "tau_sense_ns", "t_out_ns", "split_min_mv", "i_cell_leak_na", "ea_ev",
         "vt_v", "alpha"
@@ -114,7 +114,7 @@ module fag9t_model (
     // this run
     real supply, temperature;
     real delay_scale, current_scale;
-    real clk_start, stage, stage_short, rden, sae, wl, cell_write, sense, tau, out;
+    real clk_start, stage, dip, rden, sae, wl, cell_write, sense, tau, out;
     real read_current;
 
     // timer taps and events, ns from the rising edge
@@ -171,7 +171,8 @@ module fag9t_model (
 
         clk_start    = value_of("t_clk_start_ns")   * delay_scale;
         stage        = value_of("t_stage_ns")       * delay_scale;
-        stage_short  = value_of("t_stage_short_ns") * delay_scale;
+        // D1 to D5 is an RC stage sensed at a fixed fraction of the supply, so it has no supply term
+        dip          = value_of("t_dip_ns");
         rden         = value_of("t_rden_ns")        * delay_scale;
         sae          = value_of("t_sae_ns")         * delay_scale;
         wl           = value_of("t_wl_ns")          * delay_scale;
@@ -183,7 +184,7 @@ module fag9t_model (
 
         // timer taps
         for (int k = 1; k <= 4; k++) tap[k] = clk_start + k * stage;
-        tap[5] = tap[4] + stage_short;
+        tap[5] = tap[1] + dip;
         for (int k = 6; k <= 8; k++) tap[k] = tap[5] + (k - 5) * stage;
 
         // read: RL from D1 to D4, SAE from D3 to D5

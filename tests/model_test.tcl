@@ -120,14 +120,14 @@ expect_figures "current at 85 C" [run current_hot model_current_tb $typical +tem
 expect_figures "current at -40 C" [run current_cold model_current_tb $typical +temp_c=-40] \
     {idle_na 5.2412 0.001}
 expect_figures "current at 1.08 V" [run current_low model_current_tb $typical +vdd_v=1.08] \
-    {idle_na 256.00 0.01 write_ua 90.775 0.005 read_ua 105.862 0.005 write_window_ns 4.2952 0.0015}
+    {idle_na 256.00 0.01 write_ua 95.760 0.005 read_ua 111.677 0.005 write_window_ns 4.0711 0.0015}
 
 # reads and writes that the model must give as unknown
 expect_failure "split under split_min" [run weak read_access_tb [variant weak {i_read_ua 3}]] \
     {gave xxxx}
 expect_failure "write slower than the word line" [run slow_write read_access_tb [variant slow_write {t_cell_write_ns 2.0}]] \
     {gave xxxx}
-expect_failure "access longer than the period" [run overlap read_access_tb [variant overlap {t_stage_ns 1.4}]] \
+expect_failure "access longer than the period" [run overlap read_access_tb [variant overlap {t_stage_ns 1.4 t_dip_ns 4.9}]] \
     {still running}
 
 # parameter files and plusargs that must stop the model
