@@ -254,7 +254,8 @@ proc checker_word {address} { global checker; return [lindex $checker [expr {$ad
 proc inverse {word} { return [expr {$word ^ 0xffff}] }
 
 # pattern: checkerboard everywhere, then per address a read and a write of the inverse,
-# then every address read again, so that two addresses sharing a row are caught
+# then every address read again, so that two addresses sharing a row are caught. Its 32 writes
+# each have a kick, so it takes the 50 ps step of the write decks.
 set cycles {}; set reads {}
 for {set a 0} {$a < $rows} {incr a} { lappend cycles [list 1 1 $a [checker_word $a]] }
 for {set a 0} {$a < $rows} {incr a} {
@@ -271,7 +272,7 @@ set stop [expr {[edge_time [llength $cycles]]}]
 set text [top_deck "* pattern: checkerboard and its inverse at 100 MHz" $cycles {{0 0}}]
 append text "
 .save v(vdd) [nodes v(dout%d) $bits]
-.tran 100p [ns $stop] uic
+.tran 100p [ns $stop] 0 50p uic
 .control
 run
 [count_reads $reads]print correct_bits
@@ -348,6 +349,9 @@ write_file read.sp $text
 # flips from the cycle before, so that both inputs of the old row's select gates fall. A cell
 # that flips before WL rises (the dip of VS alone can write a 1 at fast corners) counts as no
 # time after WL, and a cell still wrong at the end counts as written then.
+# The largest time step is 50 ps, as in the read deck: with 100 ps a sample at sf_hot stepped
+# across the kick and stopped with "Timestep too small" (design notes, write bench stopped by
+# the simulator).
 proc write_deck {deck_name title initial idle_address writes {watched {}}} {
     global here rows bits generated
     set cycles [list [list 0 0 $idle_address 0]]
@@ -394,7 +398,7 @@ proc write_deck {deck_name title initial idle_address writes {watched {}}} {
     append text "
 [initial_state $initial]
 .save $save [join $stressed_nodes]
-.tran 100p [ns $stop] uic
+.tran 100p [ns $stop] 0 50p uic
 .control
 run
 meas tran supply find v(vdd) at=1n

@@ -445,6 +445,18 @@ access from 2.2422 to 2.2167 ns and the split from 536.4 to 531.8 mV; at 85 C ac
 --corner tt``). The other benches keep their 100 ps print step: the same kind of step can stop
 them too, and none has in the runs so far.
 
+Write bench stopped by the simulator
+-----------------------------------
+
+With D5 from the temperature-flat stage, sample 3 of the write at sf_hot
+(``signoff sim signoff/sram.toml write --corner sf_hot -j 3`` on commit 9a2643e) stopped at
+17.39 ns with "Timestep too small", 0.1 ns after WL rose in the first write and at the kick, as
+the read deck had at tt, -40 C. The deck's measures then gave 15.65 ns and 32 wrong cells. The
+other 19 samples took 1.26 to 1.37 ns. The same sample, rerun by hand from its run folder with
+the largest step at 50 ps, ran through and took 1.336 ns with no wrong cell. The write decks and
+the pattern deck, which has 32 kicks, now take the 50 ps step of the read deck. The wake and power
+decks keep their 100 ps print step, the power deck with gear steps.
+
 Offset test stopped by the simulator
 ------------------------------------
 
@@ -1275,4 +1287,73 @@ res_wcs and cap_wcs, seeds 1 to 30) the mean of T is 2.007 ns and its standard d
 (1.0 %). The record does not split the sigma between the transistors, the resistors and the
 capacitor.
 
-The stage is not yet wired into ``fag9t_timer``, so the write benches have not run with it.
+In the macro XR1 is 23.65 um, 0.8 um longer than in the record, which sets D1 to D5 at ss_cold
+near the chain's 2.04 ns there before the stage. The stage's wiring and its results in the macro
+are in the next section.
+
+Timer clear and the return of V_S
+---------------------------------
+
+Tap times came from the write deck at ss_cold and its 85 C copy, rerun by hand from the run
+folders of ``signoff sim signoff/sram.toml write --corner ss_cold --samples 0`` on commit
+5aded2a with the taps saved. START rose 0.46 ns after the clock at both temperatures. A stage
+took 0.53 to 0.57 ns at -40 C and 0.71 to 0.76 ns at 85 C, and D1 to D5 was 2.043 ns against
+2.704 ns. V_S returned 0.68 ns after D5 at both temperatures, so the whole 0.66 ns of the chain's
+heat reached the write of 0. START fell 0.50 ns after D8, and the taps then fell one after
+another, 0.33 to 0.37 ns apart, so D8 fell 2.83 ns after START. After the write it fell 1.95 ns
+before the next edge at -40 C and 0.49 ns before it at 85 C.
+
+Two changes answer this. Each chain stage has a PMOS that pulls its slow node up while START is
+low, as strong as the stage's own pull-up, so every tap falls one fast stage after START instead
+of in turn. D5 comes from D1 through the temperature-flat stage instead of from D4 through a
+short chain stage. In the same change RL ends at D4, a stage after SAE rises, instead of at D5,
+and SAE is driven by a sg13g2_buf_16 from a sg13g2_and3_2 instead of a sg13g2_buf_4 from a
+sg13g2_and3_1.
+
+The figures below come from ``signoff sim signoff/sram.toml read --corner ss_cold --samples 0``,
+its write and write_sigma benches at the same corner, on commit 1ac1f83 (the clear alone) and
+commit 9a2643e (the clear and the flat stage). The 20-sample writes at sf_hot and fs_cold are in
+the next table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at ss_cold
+     - Before
+     - Clear at once
+     - Clear and flat D5
+   * - access flag margin, -40 / 85 C (ns)
+     - 1.95 / 0.49
+     - 4.028 / 2.729
+     - 4.034 / 3.404
+   * - read access, -40 / 85 C (ns)
+     - 3.856 at 85 C (CI run of commit bd1c755)
+     - 3.219 / 3.810
+     - 3.294 / 3.898
+   * - bitline split, -40 / 85 C (mV)
+     - 347.4 at -40 C (CI run of commit bd1c755)
+     - 337.1 / 535.8
+     - 342.4 / 539.3
+   * - write at 85 C, row write_time_slow_hot (ns)
+     - 2.279
+     - not run
+     - 1.608
+   * - write, nominal, -40 C (ns)
+     - not run
+     - not run
+     - 1.788
+   * - write_sigma (ns)
+     - 1.656 (CI run of commit bd1c755)
+     - not run
+     - 1.645 (equal split 1.608)
+   * - word_line_oxide at 1.32 V (V)
+     - 1.530
+     - not run
+     - 1.532
+
+The flat stage's input inverter loads D1 more than a chain stage did, which slows D1's edge and
+moves D2, D3 and SAE by about 70 ps, and with it the access. In a hand rerun of the read deck at
+ss_cold, -40 C on commit 9a2643e, D1 to D5 was 2.096 ns, SAE rose from 10 to 90 % of the supply
+in 112 ps into the 16 amplifiers (430 ps with the buf_4 in the design review, C14), RL fell
+0.94 ns after SAE rose and 0.08 ns after SAE fell, and every tap fell within 0.56 ns of START.
+
