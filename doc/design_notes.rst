@@ -1357,3 +1357,9 @@ ss_cold, -40 C on commit 9a2643e, D1 to D5 was 2.096 ns, SAE rose from 10 to 90 
 in 112 ps into the 16 amplifiers (430 ps with the buf_4 in the design review, C14), RL fell
 0.94 ns after SAE rose and 0.08 ns after SAE fell, and every tap fell within 0.56 ns of START.
 
+
+The read deck at ss, 1.08 V, 85 C, with every timer tap wire and START at 6 fF instead of 3 fF,
+was rerun once by hand from the run folder of the read bench above (commit 9a2643e). The read
+after the write came back with no wrong bit, the access took 4.034 ns and the smallest split was
+578.5 mV, and D8 cleared 3.153 ns before the next edge. Before the clear and the flat stage the
+same change lost that read (design review, C9).

@@ -339,8 +339,8 @@ offset, wake, leakage and model benches at ss_cold, ff_hot and ss at 85 C. The w
 revision that answers C1 to C5 and C8 (a cell sized to 4 sigma with one boost capacitor, and
 write benches that take both ends of the word-line level) was then reviewed by a reader who had
 no part in it and got only the specification and the revised plan; its findings are D1 to D4.
-C7 and C9 to C15 belong to the temperature-flat timer, the standby current, the model and the
-datasheet, which are not built yet, and stand in ``signoff/pending`` under review_open.
+C10 and C11 belong to the model, which is not reworked yet, and stand in ``signoff/pending``
+under review_open.
 
 .. list-table::
    :header-rows: 1
@@ -399,10 +399,12 @@ datasheet, which are not built yet, and stand in ``signoff/pending`` under revie
      - The write of 0 at ss, 1.08 V, 85 C takes 2.174 ns, because the V_S dip is 2.70 ns at
        85 C against 2.01 ns at -40 C.
      - serious
-     - Open. A dip timed by a stage flat in temperature (D3) is part of the timer work, not
-       built yet. With the cell sized to 4 sigma the write takes 2.279 ns (CI run of commit
-       9f67f8a).
-     - row write_time_slow_hot, in signoff/pending
+     - D5, which ends the dip, comes from D1 through a poly resistor pair into a MIM capacitor
+       whose delay moves by 0.6 % from -40 to 85 C at ss (design notes, temperature-flat timer
+       stage), set to the chain's 2.04 ns at ss_cold. The write at ss, 1.08 V, 85 C takes
+       1.608 ns (design notes, timer clear and the return of V_S).
+     - row write_time_slow_hot; locked row write_time at ss_cold, fs_cold and sf_hot; row
+       write_sigma; make timer-flat for the stage over corners
    * - C8
      - The boost rail sits 52 to 67 mV under VDD at the kick, and Q couples to QB through
        0.435 fF.
@@ -414,9 +416,12 @@ datasheet, which are not built yet, and stand in ``signoff/pending`` under revie
      - The access flag clears 0.5 ns before the next edge at ss, 1.08 V, 85 C, and a read after
        a write is lost with 6 fF tap wires.
      - serious
-     - Open. Every stage reset at once when START falls, and the margin printed as a row, in
-       the timer work.
-     - review_open in signoff/pending
+     - Every chain stage has a PMOS that pulls its slow node up while START is low, so all
+       taps fall within 0.56 ns of START, and D5 no longer waits for the hot chain. D8 clears
+       3.40 ns before the next edge at ss, 1.08 V, 85 C. With the tap wires doubled to 6 fF the
+       read deck at that corner was rerun once by hand (design notes, timer clear and the
+       return of V_S).
+     - row access_flag_margin at every corner and both temperatures, from the read bench
    * - C10
      - The model has no temperature term (16% error at 85 C with ss_cold parameters).
      - moderate
