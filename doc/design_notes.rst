@@ -1363,3 +1363,18 @@ was rerun once by hand from the run folder of the read bench above (commit 9a264
 after the write came back with no wrong bit, the access took 4.034 ns and the smallest split was
 578.5 mV, and D8 cleared 3.153 ns before the next edge. Before the clear and the flat stage the
 same change lost that read (design review, C9).
+
+At the other corners the read bench (``signoff sim signoff/sram.toml read --corner C --samples 0``,
+commit c6f0606) gave an access of 2.726 / 3.222 ns, a split of 362.8 / 539.8 mV and a flag margin
+of 5.138 / 4.567 ns at sf_hot (-40 / 85 C), and 1.638 / 2.056 ns, 651.2 / 852.9 mV and 6.919 /
+6.387 ns at ff_hot. The 20-sample writes at sf_hot and fs_cold (``signoff sim signoff/sram.toml
+write --corner sf_hot -j 3``, and fs_cold, commit 9a2643e with the 100 ps step) took at most
+1.37 and 1.45 ns, apart from the sample at sf_hot that the simulator stopped (previous section).
+The write of 0 at sf_hot, 1.93 ns before, now ends with the shorter dip.
+
+The average power at tt (``signoff sim signoff/sram.toml power --corner tt``, commit c6f0606) rose
+from 427.2 to 475.0 uW, within the 500 uW limit. Most of the rise is the flat stage, whose
+200 fF capacitor is charged and emptied once an access (about 29 uW at 100 MHz and 1.2 V) and
+whose sensing inverter conducts while the slow ramp passes its threshold. For that reason SAE
+stays on D3 of the chain: a second flat stage for SAE would shorten the read at 85 C but take
+about as much power again.

@@ -446,8 +446,12 @@ under review_open.
    * - C14
      - SAE fires 0.42 to 0.82 ns after the split reaches 120 mV and rises in 430 ps.
      - minor
-     - Open, in the timer work.
-     - review_open in signoff/pending
+     - SAE is driven by a sg13g2_buf_16 and rises in 112 ps at ss_cold, and RL ends at D4, a
+       stage after SAE. SAE stays on the chain's D3: a second temperature-flat stage would cost
+       about as much power as the first, which took the average power at tt from 427.2 to
+       475.0 uW against the 500 uW limit (design notes, timer clear and the return of V_S).
+     - rows read_access and bitline_split at every corner and both temperatures, row
+       average_power
    * - C15
      - The leakage bench leaves the read-stack nodes free, so its window holds their start-up
        (1.103 uA against 1.026 uA settled).
