@@ -612,7 +612,17 @@ bench did not write. Three mends were tried on that run's deck with the netlist 
 
 None is built. The case is outside the five corners of the sign-off, it stays 19 mV under the
 kit's 1.6 V, and the third mend would spend most of the margin of the write of 1 that the cell
-was resized for. oxide_rc_crossing stays in signoff/pending with 1.5805 V.
+was resized for. oxide_rc_crossing stayed in signoff/pending with 1.5805 V.
+
+With the timer cleared at once and D5 from the temperature-flat stage (commit c6f0606, the same
+scratch corner ff_hot_rc_worst in a copy of signoff/sram.toml, ``signoff sim build/me/cross.toml
+write --corner ff_hot_rc_worst --samples 0 -j 1`` and the same for write_ones) the write took
+1.369 ns with no wrong cell, and the largest terminal voltage was 1.5248 V in the write deck and
+1.5119 V in write_ones, so the case is met and oxide_rc_crossing leaves signoff/pending. At
+ss, 1.32 V, -40 C the write took 1.551 ns and its largest voltage was 1.5323 V (``signoff sim
+signoff/sram.toml write --corner ss_cold --samples 0``, commit 9a2643e), and at ss, 1.08 V, 85 C
+the write took 1.608 ns (same run). Which edge of the new timing lowers the peak at the crossing
+was not traced.
 
 Cost of a sign-off
 ------------------
