@@ -283,8 +283,9 @@ with the pull-ups at VDD and with the pull-up source lowered.
        1.5605 V. The all-ones word, now the bench write_ones, gave 1.589 V at ss_cold, 1.32 V
        (design notes, word line with all ones).
      - row write_time at ss_cold (missed, in signoff/pending); row word_line_oxide at every
-       corner at 1.32 V; row word_line_oxide_all_ones (missed, in signoff/pending); pending row
-       oxide_rc_crossing
+       corner at 1.32 V; row word_line_oxide_all_ones (missed, in signoff/pending); the
+       crossing at ff, 85 C with the capacitors at wcs, rerun outside CI and met once the timer
+       was changed (1.5248 V, design notes, corners at their crossings)
    * - A2
      - N2 is off once Q falls, so a wider N2 cannot speed the write of 0 (probe: 0.15 to
        0.17 ns with the pull-ups at VDD).
@@ -474,8 +475,8 @@ under review_open.
    * - D3
      - No write replica serves both temperatures.
      - serious
-     - Not taken. The dip is to be timed by a temperature-flat stage, in the timer work.
-     - row write_time_slow_hot, in signoff/pending
+     - Not taken. The dip is timed by a temperature-flat stage from D1 (C7).
+     - row write_time_slow_hot
    * - D4
      - The floating word line's level depends on the old word, all ones over all zeros 27 to
        54 mV above all ones over ones, and a lone 1 over its inverse about 30 mV low.
