@@ -288,7 +288,8 @@ write_file pattern.sp $text
 # self-timed kick edge and then stopped with "Timestep too small" (design notes, read bench
 # stopped by the simulator).
 # The access flag's margin is the time from D8 falling to the next rising edge, after the write
-# and after the first read, the smaller of the two.
+# and after the first read, the smaller of the two. A read whose SAE never rises takes no split,
+# which counts as 0 mV, and its DOUT bits stay wrong.
 set word 0x5a3c
 set read_word $word
 set cycles [list [list 1 1 0 [inverse $word]] {1 0 0 0} {1 0 15 0}]
@@ -312,7 +313,11 @@ let split = supply
 foreach {cycle expected} $read_cycles {
     set start [edge_time $cycle]
     append text "meas tran clock$cycle when v(clk)=half rise=1 td=[ns [expr {$start - 1}]]
+let sense$cycle = -1
 meas tran sense$cycle when v(xtop.xmacro.sae)=half rise=1 td=[ns [expr {$start - 0.5}]]
+if sense$cycle < 0
+  let split = min(split, 0)
+end
 "
     for {set b 0} {$b < $bits} {incr b} {
         set direction [expr {[bit $expected $b] ? "rise" : "fall"}]
@@ -326,10 +331,12 @@ else
   let wrong_bits = wrong_bits + 1
   let access = max(access, [expr {$period * 1e-9}])
 end
-meas tran bl$cycle.$b find v(xtop.xmacro.bl$b) at=\$&sense$cycle
-meas tran blb$cycle.$b find v(xtop.xmacro.blb$b) at=\$&sense$cycle
-if ${sign}(bl$cycle.$b - blb$cycle.$b) < split
-  let split = ${sign}(bl$cycle.$b - blb$cycle.$b)
+if sense$cycle > 0
+  meas tran bl$cycle.$b find v(xtop.xmacro.bl$b) at=\$&sense$cycle
+  meas tran blb$cycle.$b find v(xtop.xmacro.blb$b) at=\$&sense$cycle
+  if ${sign}(bl$cycle.$b - blb$cycle.$b) < split
+    let split = ${sign}(bl$cycle.$b - blb$cycle.$b)
+  end
 end
 "
     }

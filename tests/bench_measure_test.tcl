@@ -63,7 +63,7 @@ proc stand_in_level {name inner} {
 
 # runs a generated deck against a stand-in, returns the figures it printed, or "void"
 # when ngspice failed, a measure failed or an error was reported
-proc run_bench {name deck top} {
+proc run_bench {name deck top {may_fail {}}} {
     global work
     set handle [open [file join $work $name.top.sp] w]
     puts $handle $top
@@ -78,7 +78,7 @@ proc run_bench {name deck top} {
     set handle [open [file join $work $name.sp] w]
     puts $handle $text
     close $handle
-    return [run_deck $work $name]
+    return [run_deck $work $name $may_fail]
 }
 
 set failures 0
@@ -133,11 +133,12 @@ expect pattern_clean $figures correct_bits 512 0.1
 # its clock edge in one read and 1.9 ns in the other; splits of 300 mV but one of 150 mV.
 # D8 rises 5 ns after the write's edge and the first read's, and falls at the given times after
 # them; a time of 0 leaves it high.
-proc read_case {name order worst_read narrow_read narrow_bit stuck {wrong_bit -1} {flag_clears {7.0 7.0}}} {
+proc read_case {name order worst_read narrow_read narrow_bit stuck {wrong_bit -1} {flag_clears {7.0 7.0}} {sae_reads {}}} {
     global bits bench_text read_word read_cycles
     set douts {}
     set sae {}
     foreach {cycle expected} $read_cycles {
+        if {[llength $sae_reads] && $cycle ni $sae_reads} continue
         lappend sae [list [expr {[edge_time $cycle] + 1.2 - 0.025}] 1.2] [list [expr {[edge_time $cycle] + 2.5}] 0]
     }
     set d8 {}
@@ -171,7 +172,7 @@ proc read_case {name order worst_read narrow_read narrow_bit stuck {wrong_bit -1
         lappend douts [wave [level [bit $read_word $b]] $changes]
         lappend inner bl$b [wave 1.2 $bl] blb$b [wave 1.2 $blb]
     }
-    return [run_bench $name $bench_text(read.sp) [stand_in $douts $inner]]
+    return [run_bench $name $bench_text(read.sp) [stand_in $douts $inner] {sense1 sense2}]
 }
 lassign $read_cycles first - second
 set figures [read_case read_rising rising $first $first 3 -1]
@@ -194,6 +195,14 @@ expect flag_after_write [read_case flag_after_write rising $first $first 3 -1 -1
 expect flag_after_read [read_case flag_after_read rising $first $first 3 -1 -1 {7.0 7.6}] \
     access_flag_margin_ns 2.4 0.01
 expect_void flag_stuck [read_case flag_stuck rising $first $first 3 -1 -1 {7.0 0}]
+
+# no SAE in the second read: no split is taken there, so the smallest counts as 0, while its
+# DOUT edges still give the access; and no SAE in either read
+set figures [read_case sae_missing rising $first $first 3 -1 -1 {7.0 7.0} [list $first]]
+expect sae_missing $figures split_mv 0 0.01
+expect sae_missing $figures access_ns 1.75 0.02
+set figures [read_case sae_never rising $first $first 3 -1 -1 {7.0 7.0} {none}]
+expect sae_never $figures split_mv 0 0.01
 
 # write: the checkerboard row and then the lone-1 row each take their inverse. Every cell settles
 # some time after its word line at 50%, the worst in the write of 0 of the first write in one case

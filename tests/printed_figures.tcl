@@ -9,8 +9,9 @@ proc empty_work {work} {
 }
 
 # runs work/name.sp in ngspice and returns the figures that it printed as "name = value", or
-# "void" when ngspice failed, a measure failed or an error was reported
-proc run_deck {work name} {
+# "void" when ngspice failed, a measure failed or an error was reported. A measure named in
+# may_fail may find nothing, as signoff's may_fail allows.
+proc run_deck {work name {may_fail {}}} {
     set here [pwd]
     cd $work
     set failed [catch {exec ngspice -b $name.sp >& $name.log}]
@@ -18,6 +19,10 @@ proc run_deck {work name} {
     set handle [open [file join $work $name.log]]
     set log [read $handle]
     close $handle
+    foreach measure $may_fail {
+        regsub -all -line "^Error: measure +$measure +.*$" $log "" log
+        regsub -all -line "^ *meas tran $measure .*failed!$" $log "" log
+    }
     if {$failed || [regexp -nocase {failed!|error} $log]} { return void }
     set figures {}
     foreach {- figure value} [regexp -all -inline -line {^(\w+)\s*=\s*(\S+)\s*$} $log] {
