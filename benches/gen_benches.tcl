@@ -289,7 +289,8 @@ write_file pattern.sp $text
 # stopped by the simulator).
 # The access flag's margin is the time from D8 falling to the next rising edge, after the write
 # and after the first read, the smaller of the two. A read whose SAE never rises takes no split,
-# which counts as 0 mV, and its DOUT bits stay wrong.
+# which counts as 0 mV. A bit that already holds its value 0.5 ns after the edge, before any
+# read can have moved it, was left by the read before and counts as wrong.
 set word 0x5a3c
 set read_word $word
 set cycles [list [list 1 1 0 [inverse $word]] {1 0 0 0} {1 0 15 0}]
@@ -323,8 +324,10 @@ end
         set direction [expr {[bit $expected $b] ? "rise" : "fall"}]
         set sign [expr {[bit $expected $b] ? "" : "-"}]
         set test [expr {[bit $expected $b] ? ">" : "<"}]
-        append text "meas tran final$cycle.$b find v(dout$b) at=[ns [expr {$start + 5}]]
-if final$cycle.$b $test half
+        set stale [expr {[bit $expected $b] ? "<" : ">"}]
+        append text "meas tran early$cycle.$b find v(dout$b) at=[ns [expr {$start + 0.5}]]
+meas tran final$cycle.$b find v(dout$b) at=[ns [expr {$start + 5}]]
+if final$cycle.$b $test half and early$cycle.$b $stale half
   meas tran dout$cycle.$b when v(dout$b)=half $direction=1 td=[ns $start]
   let access = max(access, dout$cycle.$b - clock$cycle)
 else

@@ -133,7 +133,7 @@ expect pattern_clean $figures correct_bits 512 0.1
 # its clock edge in one read and 1.9 ns in the other; splits of 300 mV but one of 150 mV.
 # D8 rises 5 ns after the write's edge and the first read's, and falls at the given times after
 # them; a time of 0 leaves it high.
-proc read_case {name order worst_read narrow_read narrow_bit stuck {wrong_bit -1} {flag_clears {7.0 7.0}} {sae_reads {}}} {
+proc read_case {name order worst_read narrow_read narrow_bit stuck {wrong_bit -1} {flag_clears {7.0 7.0}} {sae_reads {}} {frozen 0}} {
     global bits bench_text read_word read_cycles
     set douts {}
     set sae {}
@@ -169,6 +169,7 @@ proc read_case {name order worst_read narrow_read narrow_bit stuck {wrong_bit -1
                 lappend $line [list [expr {$clock + 0.8}] $level] [list [expr {$clock + 3}] 1.2]
             }
         }
+        if {$frozen} { set changes {} }
         lappend douts [wave [level [bit $read_word $b]] $changes]
         lappend inner bl$b [wave 1.2 $bl] blb$b [wave 1.2 $blb]
     }
@@ -203,6 +204,12 @@ expect sae_missing $figures split_mv 0 0.01
 expect sae_missing $figures access_ns 1.75 0.02
 set figures [read_case sae_never rising $first $first 3 -1 -1 {7.0 7.0} {none}]
 expect sae_never $figures split_mv 0 0.01
+
+# DOUT never moves: the first read leaves every bit wrong, and the second finds the word that
+# DOUT started with, which no read put there
+set figures [read_case dout_frozen rising $first $first 3 -1 -1 {7.0 7.0} {} 1]
+expect dout_frozen $figures wrong_bits 32 0.1
+expect dout_frozen $figures access_ns 10 0.01
 
 # write: the checkerboard row and then the lone-1 row each take their inverse. Every cell settles
 # some time after its word line at 50%, the worst in the write of 0 of the first write in one case
