@@ -1388,3 +1388,15 @@ from 427.2 to 475.0 uW, within the 500 uW limit. Most of the rise is the flat st
 whose sensing inverter conducts while the slow ramp passes its threshold. For that reason SAE
 stays on D3 of the chain: a second flat stage for SAE would shorten the read at 85 C but take
 about as much power again.
+
+The planted fault timer_pull_down_long draws the pull-down of every chain stage 2 um long. With
+D5 from the flat stage, D3 then comes after D5, so SAE, which is high from D3 to D5, never rises.
+The read deck first left such a read unmeasured, because its measures of SAE and of the lines at
+SAE found nothing, and then because a DOUT bit that a failed first read left at the second read's
+word had no edge to find. signoff counts an unmeasured row as not run, so the fault would not
+have been caught. The deck now counts a read without SAE as a split of 0 mV (the bench lists the
+two SAE measures in may_fail), and a bit that already holds its value 0.5 ns after the edge as
+wrong. On a patched copy of commit e69a242 (``signoff sim signoff/sram.toml read --corner ss_cold
+--samples 0``) the read gave 32 wrong bits, an access of 10 ns and a split of 0 mV at both
+temperatures, and an access flag margin of 1.04 ns at 85 C, so read_access fails as the fault
+entry expects. The unpatched deck at tt gave 2.227 / 2.723 ns and 516.2 / 713.0 mV (-40 / 85 C).
