@@ -489,28 +489,36 @@ lassign [write_deck write "the checkerboard and a lone 1 over their inverses, ti
     $write_initial 9 [list [list $checker_row 0xaaaa] [list $lone_row $lone_word]]] \
     write_cycles write_neighbours write_stressed_nodes write_stop
 
-# wake: a read presented together with SLEEP, writes attempted in standby, SLEEP lowered just
-# after a rising edge, and another word read first after wake-up
+# wake: a read presented together with SLEEP, writes attempted in standby, and another word
+# read first after wake-up. SLEEP falls 0.25 ns after a falling edge, the latest phase, so
+# READY rises a whole period later and the first read lands at the rising edge after it.
 set word 0x5a3c
 set wake_word $word
 set sleep_rise [expr {[edge_time 0] - $setup}]
-set sleep_fall [expr {[edge_time 5] + 0.2}]
+set sleep_fall [expr {[edge_time 4] + $period / 2 + 0.25}]
+set wake_read 6
 set cycles [list {1 0 12 0}]
-for {set c 1} {$c < 5} {incr c} { lappend cycles {1 1 3 0x0000} }
-lappend cycles {0 0 3 0} {1 0 3 0}
+for {set c 1} {$c < $wake_read} {incr c} { lappend cycles {1 1 3 0x0000} }
+lappend cycles {1 0 3 0}
 set initial {}
 for {set r 0} {$r < $rows} {incr r} { lappend initial [expr {($r * 0x1111) ^ 0x0f0f}] }
 lset initial 3 $word
 lset initial 12 [inverse $word]
 set wake_expected $initial
-set text [top_deck "* wake: first read after standby, and retention of every cell" $cycles \
+
+# standby current over two whole periods, with the holds on since the falling edge after
+# READY fell and SLEEP still high
+set standby_from [expr {[edge_time 2] + $period / 4}]
+set standby_to [expr {$standby_from + 2 * $period}]
+
+set text [top_deck "* wake: first read after standby, retention of every cell, and standby current" $cycles \
     [list {0 0} [list $sleep_rise 1] [list $sleep_fall 1] [list $sleep_fall 0]]]
-set save "v(vdd) v(sleep)"
+set save "v(vdd) v(sleep) i(v_vdd)"
 for {set b 0} {$b < $bits} {incr b} { append save " v(dout$b)" }
 for {set r 0} {$r < $rows} {incr r} {
     for {set c 0} {$c < $bits} {incr c} { append save " [cell $r $c q] [cell $r $c qb]" }
 }
-set end [edge_time 7]
+set end [edge_time [expr {$wake_read + 1}]]
 append text "
 [initial_state $initial $word]
 .save $save
@@ -520,6 +528,10 @@ run
 meas tran supply find v(vdd) at=1n
 let half = 0.5 * supply
 meas tran sleep_edge when v(sleep)=half fall=1
+meas tran standby_supply avg i(v_vdd) from=[ns $standby_from] to=[ns $standby_to]
+* the window end is found again, so a run cut short fails instead of averaging less
+meas tran standby_end find i(v_vdd) at=[ns $standby_to]
+let standby_current_ua = -standby_supply * 1e6 + 0 * standby_end
 let sleep_read_bits = 0
 "
 set strobe_time [ns [expr {[edge_time 0] + $strobe}]]
@@ -530,7 +542,7 @@ for {set b 0} {$b < $bits} {incr b} {
 }
 for {set b 0} {$b < $bits} {incr b} {
     set direction [expr {[bit $word $b] ? "rise" : "fall"}]
-    append text "meas tran dout_edge$b when v(dout$b)=half $direction=1 td=[ns [edge_time 6]]\n"
+    append text "meas tran dout_edge$b when v(dout$b)=half $direction=1 td=[ns [edge_time $wake_read]]\n"
 }
 append text "let last_edge = dout_edge0\n"
 for {set b 1} {$b < $bits} {incr b} {
@@ -550,7 +562,7 @@ for {set r 0} {$r < $rows} {incr r} {
     }
 }
 append text "let wake_ns = (last_edge - sleep_edge) * 1e9
-print wake_ns lost_bits sleep_read_bits
+print wake_ns lost_bits sleep_read_bits standby_current_ua
 .endc
 .end
 "
@@ -584,13 +596,16 @@ print power_uw
 "
 write_file power.sp $text
 
-# leakage: array with its row drivers and precharge, every row line and precharge held
-# in standby, current out of the array's ground
+# leakage: the array with its row drivers and precharge held in standby, its current out of
+# the array's ground, and beside it the whole macro with CLK low and the holds on, its current
+# from a supply of its own. The macro's array shares the macro's ground, so the array's own
+# figure needs the separate circuit, and holds driven from sources need no controller or clock.
 set ports {}
 foreach name {BL BLB} { for {set c 0} {$c < $bits} {incr c} { lappend ports [string tolower $name]$c } }
 foreach name {WL RL VS VR} { for {set r 0} {$r < $rows} {incr r} { lappend ports [string tolower $name]$r } }
-set text "* leakage: array standby current with the drivers and precharge held
+set text "* leakage: standby current of the array with its drivers and precharge held, and of the macro with CLK low
 $generated
+.include ../spice/fag9t_macro.sp
 
 vdd vdd 0 {vdd}
 v_array_ground array_ground 0 0
@@ -599,33 +614,85 @@ v_array_ground array_ground 0 0
 "
 set controls {ra0 ra1 ra2 ra3 rden vsen wlen kicken pchoff wen}
 foreach name $controls {
-    append text "v_$name ${name}_s 0 0\nr_$name ${name}_s ${name}_in 200\nxbuf_$name $name ${name}_in vdd 0 sg13g2_buf_2\n"
+    append text "v_$name ${name}_s 0 0\nr_$name ${name}_s ${name}_in $source_ohm\nxbuf_$name $name ${name}_in vdd 0 sg13g2_buf_2\n"
 }
 set data {}
-for {set c 0} {$c < $bits} {incr c} { lappend data wd$c; append text "r_wd$c wd$c 0 200\n" }
+for {set c 0} {$c < $bits} {incr c} { lappend data wd$c; append text "r_wd$c wd$c 0 $source_ohm\n" }
 append text "
 xrowdec ra0 ra1 ra2 ra3 rden vsen wlen kicken [join [lrange $ports 32 end]] vdd 0 fag9t_rowdec
 xarray [join $ports] vdd array_ground fag9t_array
 xcolio [join [lrange $ports 0 31]] [join $data] pchoff wen vdd 0 fag9t_colio
+
+* macro
+v_macro macro_vdd 0 {vdd}
+vdd_load vdd_load 0 {vdd}
+
+* READY low and the holds high, from buffers like the controller's, on the macro's supply
 "
+foreach {name level} {ready 0 pch_hold 1 vs_hold 1 vr_hold 1} {
+    append text "v_$name ${name}_s 0 [expr {$level ? "{vdd}" : 0}]\nr_$name ${name}_s ${name}_in $source_ohm\n"
+    append text "xbuf_$name $name ${name}_in macro_vdd 0 sg13g2_buf_2\n"
+}
+append text "\n* CLK and every other input held low\n"
+set inputs {clk en we a0 a1 a2 a3}
+for {set b 0} {$b < $bits} {incr b} { lappend inputs din$b }
+foreach name $inputs { append text "r_$name $name 0 $source_ohm\n" }
+set outputs {}
+for {set b 0} {$b < $bits} {incr b} { lappend outputs dout$b }
+append text "
+xmacro [join $inputs] [join $outputs] ready pch_hold vs_hold vr_hold macro_vdd 0 fag9t_macro
+
+* output loads: a kit buffer input and its wire
+"
+foreach dout $outputs {
+    append text "xload_$dout load_$dout $dout vdd_load 0 sg13g2_buf_1\nc_$dout $dout 0 5f\n"
+}
+
+# every storage node, read-stack node and sense latch, and every bitline, V_S and V_R, starts
+# where standby leaves it. A read-stack node sits at VDD between a bitline and V_R that are
+# both held there, and with the lines starting at zero an open stack device pulled it 0.19 V
+# down at ff_hot, which it took microseconds to recover.
 set initial {}
 for {set r 0} {$r < $rows} {incr r} { lappend initial [expr {$r & 1 ? 0x5555 : 0xaaaa}] }
-for {set r 0} {$r < $rows} {incr r} {
-    for {set c 0} {$c < $bits} {incr c} {
-        set value [bit [lindex $initial $r] $c]
-        append text ".ic v(xarray.xr${r}c${c}_q)=[expr {$value ? {{vdd}} : 0}] v(xarray.xr${r}c${c}_qb)=[expr {$value ? 0 : {{vdd}}}]\n"
+append text "\n"
+foreach {array lines} {xarray "" xmacro.xarray xmacro.} {
+    for {set r 0} {$r < $rows} {incr r} {
+        for {set c 0} {$c < $bits} {incr c} {
+            set value [bit [lindex $initial $r] $c]
+            set node $array.xr${r}c${c}
+            append text ".ic v(${node}_q)=[expr {$value ? {{vdd}} : 0}] v(${node}_qb)=[expr {$value ? 0 : {{vdd}}}]"
+            append text " v(${node}_rb)={vdd} v(${node}_rbb)={vdd}\n"
+        }
     }
+    for {set c 0} {$c < $bits} {incr c} { append text ".ic v(${lines}bl$c)={vdd} v(${lines}blb$c)={vdd}\n" }
+    for {set r 0} {$r < $rows} {incr r} { append text ".ic v(${lines}vs$r)={vdd} v(${lines}vr$r)={vdd}\n" }
 }
+for {set c 0} {$c < $bits} {incr c} {
+    append text ".ic v(xmacro.xsense$c.q)=0 v(xmacro.xsense$c.qb)={vdd}\n"
+}
+
+# The periphery holds nodes charged through an NMOS towards VDD - Vt, such as the tail of each
+# sense amplifier and the row-select stacks, whose current falls off as 1/t after the start:
+# at ff_hot the macro drew 5.52 uA from 20 to 30 ns and 5.19 uA from 990 to 1000 ns. The macro
+# is therefore averaged over the last 10 ns of a 1 us run, and the array, which settles
+# within the first 20 ns, over the window of its own bench.
 append text "
-.save i(v_array_ground)
-.tran 100p 30.1n uic
+.save i(v_array_ground) i(v_macro)
+* A nanoamp in a line resistor is a microvolt, below the default tolerances, and trapezoidal
+* steps ring between the line capacitances, so the deck takes the settings of the array's own
+* leakage bench.
+.options method=gear reltol=1e-5 vntol=1e-9 abstol=1e-15
+.tran 1n 1.0001u uic
 .control
 run
 meas tran ground_current avg i(v_array_ground) from=20n to=30n
-* the window end is found again, so a run cut short fails instead of averaging less
+meas tran macro_current avg i(v_macro) from=990n to=1000n
+* each window end is found again, so a run cut short fails instead of averaging less
 meas tran window_end find i(v_array_ground) at=30n
+meas tran macro_window_end find i(v_macro) at=1000n
 let array_leakage_ua = abs(ground_current) * 1e6 + 0 * window_end
-print array_leakage_ua
+let standby_current_ua = -macro_current * 1e6 + 0 * macro_window_end
+print array_leakage_ua standby_current_ua
 .endc
 .end
 "

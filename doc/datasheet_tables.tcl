@@ -117,6 +117,8 @@ foreach {title row where format unit} {
     "Pattern at 1.0 V, bits correct of 512" pattern_1v0 tt %.0f bits
     "Array standby leakage at ff_hot (stretch)" standby_leakage ff_hot %.3f uA
     "Write from WL at ss, 1.08 V, 85 C" write_time_slow_hot ss_cold %.3f ns
+    "Wake-up at ss, 1.08 V, 85 C, SLEEP at its latest phase" wake_up_hot ss_cold %.2f ns
+    "Standby current with the clock running at ff_hot" standby_current ff_hot %.2f uA
 } {
     lappend lines "   * - $title" "     - [cell [value $row $where] $format]" "     - $unit"
 }

@@ -2,8 +2,12 @@
 
 .subckt fag9t_ctrl CLK EN WE A0 A1 A2 A3 DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 DIN10 DIN11 DIN12 DIN13 DIN14 DIN15 READY PCH_HOLD VS_HOLD VR_HOLD D1 D2 D3 D5 D6 D7 D8 START RA0 RA1 RA2 RA3 WD0 WD1 WD2 WD3 WD4 WD5 WD6 WD7 WD8 WD9 WD10 WD11 WD12 WD13 WD14 WD15 RDEN VSEN WLEN KICKEN SAE WEN PCHOFF VDD VSS
 
-* clock
-xck CK CLK VDD VSS sg13g2_buf_8
+* clock, gated by READY
+* the gate's latch is open while CLK is low, which is when READY changes, so no register
+* clock pin moves in standby and a wake-up clocks from the next rising edge
+xgate CKG CLK READY VDD VSS sg13g2_lgcp_1
+* drives the 22 register clock pins, 2.8 fF each and about 61 fF in all, with 0.13 ns edges at ss, 85 C
+xck CK CKG VDD VSS sg13g2_buf_8
 
 * address, write enable and data
 xfa0 RA0 CK A0 VDD VDD VSS sg13g2_dfrbpq_1

@@ -273,9 +273,12 @@ set figures [write_case write_sigma sigma_lone_stuck {9 3 1.1} {9 15} {} 1.45 0.
 expect sigma_lone_stuck $figures watched_ns [expr {8 - 0.05 - 1.5 - [half_of 1.45]}] 0.01
 expect sigma_lone_stuck $figures wrong_cells 1 0.1
 
-# wake: DOUT moves from the inverse to the word, the last bit 13.05 ns after SLEEP falls at 50%, one bit of
-# the read presented with SLEEP wrong, and two cells changed in standby
-proc wake_case {name planted} {
+# wake: DOUT moves from the inverse to the word, the last bit 18.5 ns after SLEEP falls at 50%,
+# with the bits in either order, one bit of the read presented with SLEEP wrong, and two cells
+# changed in standby. The supply feeds 0.5 uA through a resistor and a 20 uA pulse of 1 ns once
+# a period, 2.5 uA in all, and 100 uA while standby is entered and while it is left, outside the
+# window.
+proc wake_case {name planted {order rising} {wake 18.5} {supply {}} {stop ""}} {
     global bits rows bench_text wake_word wake_expected sleep_fall
     set word $wake_word
     set inverse_word [inverse $word]
@@ -286,7 +289,8 @@ proc wake_case {name planted} {
         if {$b == 6} { set early [expr {!$early}] }
         set changes [list [list [expr {[edge_time 0] + 2.0}] [level $early]]]
         if {$b == 6} { lappend changes [list [expr {[edge_time 1] + 2.0}] [level [bit $inverse_word $b]]] }
-        lappend changes [list [expr {$sleep_half + 13.0 - 0.1 + 0.01 * $b - 0.025}] [level [bit $word $b]]]
+        set step [expr {$order eq "rising" ? $b : $bits - 1 - $b}]
+        lappend changes [list [expr {$sleep_half + $wake - 0.15 + 0.01 * $step - 0.025}] [level [bit $word $b]]]
         lappend douts [wave [level [expr {![bit $inverse_word $b]}]] $changes]
     }
     set inner {}
@@ -300,14 +304,32 @@ proc wake_case {name planted} {
             lappend inner xarray.xr${r}c${c}_q "dc $q" xarray.xr${r}c${c}_qb "dc $qb"
         }
     }
-    return [run_bench $name $bench_text(wake.sp) [stand_in $douts $inner]]
+    if {$supply eq ""} {
+        set supply "r_load VDD VSS 2.4meg
+i_clock VDD VSS pulse(0 20u 25.2n 50p 50p 0.95n 10n)
+i_enter VDD VSS pwl(0 0 12n 0 12.05n 100u 27n 100u 27.05n 0)
+i_leave VDD VSS pwl(0 0 48n 0 48.05n 100u 60n 100u 60.05n 0)"
+    }
+    set top [string map [list "r_ready READY VDD 1k" "r_ready READY VDD 1k\n$supply"] [stand_in $douts $inner]]
+    set deck $bench_text(wake.sp)
+    if {$stop ne ""} { regsub -line {^\.tran .*$} $deck ".tran 100p $stop uic" deck }
+    return [run_bench $name $deck $top]
 }
 set figures [wake_case wake_two_lost [dict create "3 4 q" 1 "11 15 qb" 1]]
-expect wake_two_lost $figures wake_ns 13.05 0.02
+expect wake_two_lost $figures wake_ns 18.5 0.02
 expect wake_two_lost $figures lost_bits 2 0.1
 expect wake_two_lost $figures sleep_read_bits 15 0.1
-set figures [wake_case wake_none_lost {}]
+expect wake_two_lost $figures standby_current_ua 2.5 0.02
+set figures [wake_case wake_none_lost {} falling]
+expect wake_none_lost $figures wake_ns 18.5 0.02
 expect wake_none_lost $figures lost_bits 0 0.1
+# a supply current fed back into VDD reads negative
+set figures [wake_case wake_current_returned {} rising 18.5 "i_back VSS VDD dc 1.5u"]
+expect wake_current_returned $figures standby_current_ua -1.5 0.02
+# a first read a period late has no edge before the bench ends, and a run cut short before
+# the window ends has no average
+expect_void wake_read_late [wake_case wake_read_late {} rising 28.5]
+expect_void wake_cut_short [wake_case wake_cut_short {} rising 18.5 {} 46n]
 
 # power: a 4.8 kohm load across the supply of the stand-in, 300 uW at 1.2 V, and a run cut
 # short before the averaging window ends
@@ -322,26 +344,39 @@ proc power_case {name stop} {
 expect power_load [power_case power_load ""] power_uw 300 0.5
 expect_void power_cut_short [power_case power_cut_short 50n]
 
-# leakage: a 2.4 Mohm path from the supply to the array's ground, 0.5 uA at 1.2 V, and
-# the same path returning through the common ground instead, which the bench must not see
-proc leakage_case {name ground} {
+# leakage: a 2.4 Mohm path from the supply to the array's ground, 0.5 uA at 1.2 V, and the
+# same path returning through the common ground instead, which the array's figure must not
+# see. The macro draws 1 uA through 1.2 Mohm, 50 uA more until 19 ns and 5 uA more until
+# 900 ns, which its window must leave out.
+proc leakage_case {name ground {edit ""} {stop ""}} {
     global bench_text work
     set text ""
-    foreach {cell count} {fag9t_rowdec 74 fag9t_colio 52 fag9t_array 98} {
+    foreach {cell count} {fag9t_rowdec 74 fag9t_colio 52 fag9t_array 98 fag9t_macro 45} {
         set ports {}
         for {set i 0} {$i < $count} {incr i} { lappend ports p$i }
         append text ".subckt $cell [join $ports]\n"
         foreach port $ports { append text "r_$port $port 0 1g\n" }
         if {$cell eq "fag9t_array"} { append text "r_leak p96 [expr {$ground ? "p97" : 0}] 2.4meg\n" }
+        if {$cell eq "fag9t_macro"} {
+            append text "r_leak p43 p44 1.2meg\ni_start p43 p44 pwl(0 50u 19n 50u 19.05n 5u 900n 5u 900.05n 0)\n"
+        }
         append text ".ends $cell\n"
     }
     set deck $bench_text(leakage.sp)
     regsub -all -line {^xbuf_.*$} $deck "" deck
-    regsub {\n} $deck "\n.include $name.top.sp\n" deck
+    regsub -line {^\.include \.\./spice/fag9t_macro\.sp$} $deck ".include $name.top.sp" deck
+    if {$edit ne ""} { regsub -all -line $edit $deck "" deck }
+    if {$stop ne ""} { regsub -line {^\.tran .*$} $deck ".tran 100p $stop uic" deck }
     return [run_bench $name $deck $text]
 }
-expect leakage_path [leakage_case leakage_path 1] array_leakage_ua 0.5 0.005
+set figures [leakage_case leakage_path 1]
+expect leakage_path $figures array_leakage_ua 0.5 0.005
+expect leakage_path $figures standby_current_ua 1.0 0.01
 expect leakage_elsewhere [leakage_case leakage_elsewhere 0] array_leakage_ua 0 0.001
+# runs cut short before either window ends, and a deck whose macro has no supply source
+expect_void leakage_cut_short [leakage_case leakage_cut_short 1 "" 25n]
+expect_void leakage_cut_before_macro [leakage_case leakage_cut_before_macro 1 "" 995n]
+expect_void leakage_no_macro_supply [leakage_case leakage_no_macro_supply 1 {^v_macro .*$}]
 
 puts "[expr {$failures ? "FAIL" : "PASS"}] bench measurements, $failures failed"
 exit [expr {$failures ? 1 : 0}]
