@@ -116,10 +116,17 @@ The standby controller runs on the falling edge of CLK. When it samples SLEEP hi
 READY, and at the next falling edge, with the access in flight long finished, it holds V_R and
 V_S of every row at VDD and keeps precharge on, so that no bitline current flows through the
 read stacks. When it samples SLEEP low it releases the holds and raises READY at the same edge,
-so the first access starts at the next rising edge. A host on the same clock that lowers SLEEP
-just after a rising edge gets its first read one period plus the read access later (13.1 ns at
-ss_cold in the CI run of commit 9f67f8a). A SLEEP that falls just after a falling edge waits half a period more. A read
-presented together with SLEEP completes before the holds act.
+so the first access starts at the next rising edge. READY also gates the clock of the control
+block's registers through the kit's clock-gating cell, whose latch is open while CLK is low, so
+nothing in the control block switches in standby. A read presented together with SLEEP
+completes before the holds act.
+
+A SLEEP that falls just after a falling edge, as from a host on another clock, is sampled only
+at the next one, and the first read then ends one and a half periods plus the read access after
+SLEEP falls. At that phase the first correct read came 18.21 ns after SLEEP at ss_cold, 18.79 ns
+at ss, 1.08 V, 85 C and 16.82 ns at ff_hot (``signoff sim signoff/sram.toml wake --corner
+ss_cold --samples 0`` and ``--corner ff_hot``), against 20 ns. A SLEEP that falls just after a
+rising edge is served half a period sooner.
 
 .. list-table:: Standby timing at the falling edges of CLK
    :header-rows: 1
@@ -143,6 +150,38 @@ presented together with SLEEP completes before the holds act.
 
 RST_N low sets READY high and the holds low at once.
 
+The standby current is drawn from VDD with the holds on. With the clock running it is averaged
+over two clock periods of the wake bench, and with CLK held low over 10 ns at the end of a 1 us
+run of the leakage bench, which also gives the array's own current
+(``signoff sim signoff/sram.toml wake --corner CORNER --samples 0`` and ``signoff sim
+signoff/sram.toml leakage --corner CORNER``, with ``--at temp=-40,85`` at ss_cold):
+
+.. list-table:: Standby current
+   :header-rows: 1
+
+   * - Corner
+     - Clock running (uA)
+     - CLK low (uA)
+     - Array alone (uA)
+   * - ss_cold, -40 C
+     - 1.21
+     - 0.013
+     - 0.0017
+   * - ss, 1.08 V, 85 C
+     - 1.34
+     - 0.085
+     - 0.031
+   * - ff_hot
+     - 6.87
+     - 5.19
+     - 2.32
+
+The running clock adds about 1.2 uA at 1.08 V and 1.45 uA at 1.32 V for the inner clock nodes
+of the gating cell. The figures with the clock running still hold some current of the start of
+the bench, about 0.2 uA at ff_hot, and at ss_cold, -40 C the figure with CLK low is about 3 nA
+above a 5 us run. The own row standby_current holds the figure with the clock running to at most
+8 uA at ff_hot.
+
 Results
 -------
 
@@ -154,6 +193,10 @@ runs at 1.32 V at every corner. The write row runs 20 mismatch samples at ss_col
 fs_cold, the sense offset rows 40 samples at every corner.
 
 .. include:: datasheet_results.rst
+
+The wake-up row of these tables comes from the bench of that run, which lowered SLEEP just
+after a rising edge and had no clock gating. The figures at the latest SLEEP phase are given
+under Standby, above.
 
 In that run one binding row is missed: the write at ss, 1.08 V, 85 C takes 2.279 ns, because the
 write of 0 waits for V_S to return at D5, which the delay chain that times it holds back most at

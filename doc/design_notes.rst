@@ -1133,3 +1133,146 @@ taller cell (12.33 fF of wire against 10.56 fF) has not reduced it.
 In the CI run of commit 9f67f8a, whose read bench limits its step to 50 ps (read bench stopped by
 the simulator), the split at ss_cold, -40 C is 347.4 mV and the access at ss_cold, 85 C
 3.856 ns; its slowest 20-sample writes, write_sigma, leakage and hold margin equal those above.
+
+Standby current and wake-up phase
+---------------------------------
+
+The review of the drawn macro found three faults in standby (design review, C12, C13 and C15).
+With the clock running, the 22 registers of the control block and their clock buffer kept
+switching, and the macro drew 45.3 uA at ss, 1.08 V, 85 C against about 1.1 uA for the array.
+The wake bench lowered SLEEP 0.2 ns after a rising edge, the kindest phase, and reported
+13.08 ns at ss_cold, while SLEEP falling 0.25 ns after a falling edge took 18.64 ns at ss,
+1.08 V, 85 C. The leakage bench left the read-stack nodes free, so its window held their
+start-up. The figure of 13.08 ns is superseded by the runs below.
+
+The clock of the registers now passes the kit's clock-gating cell sg13g2_lgcp_1, with READY as
+its enable, ahead of the sg13g2_buf_8 that drives the 22 clock pins (about 61 fF). The cell's
+latch is open while CLK is low, which is when the standby controller moves READY, so the
+registers see no edge from the first rising edge after READY falls to the first rising edge
+after it rises. The cell adds two gate delays to the path from CLK to the register clock pins.
+In a probe of the control block and timer alone (ngspice on the kit's models, outside CI, the
+same loads before and after):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - CLK to register clock (ps)
+     - CLK to START (ps)
+   * - ss, 1.08 V, -40 C
+     - 124, now 306
+     - 447, now 629
+   * - ss, 1.08 V, 85 C
+     - 123, now 303
+     - 442, now 623
+   * - ff, 1.32 V, -40 C
+     - 67, now 140
+     - 199, now 272
+
+The address registers and the access flag share the gated clock, so the timer still starts no
+earlier than the decoder, and the time from the access flag clearing to the next capture edge
+does not change. The read at ss_cold (``signoff sim signoff/sram.toml read --corner ss_cold
+--samples 0 --out build/me/read``) took 3.467 ns at -40 C and 4.055 ns at 85 C, against 3.268
+and 3.856 ns in the CI run of commit 9f67f8a, with a bitline split of 348.3 and 547.5 mV.
+
+Every top-level bench holds RST_N low from 0.5 to 1.5 ns, which raises READY at once, and its
+first access edge is at 5 ns. In the read deck of that run at ss_cold, -40 C, cut to 7 ns and
+rerun by hand with the gate's latch saved, READY crossed half the supply at 0.71 ns and the
+latch node at 0.88 ns, 4.1 ns before the first edge.
+
+The wake bench now lowers SLEEP 0.25 ns after the falling edge at 50 ns. That edge still samples
+it high, READY rises at the falling edge at 60 ns, and the first read lands at the rising edge at
+65 ns. Writes are attempted at every edge from 15 to 55 ns, the last after SLEEP has fallen
+while READY is still low. The bench also prints standby_current_ua, the average current from
+v_vdd from 27.5 to 47.5 ns, two whole periods with the holds on (from 20 ns) and SLEEP still
+high.
+
+The leakage bench prints the same figure with CLK held low. fag9t_macro sits in the deck beside
+the array's own circuit with a supply of its own, READY is driven low and the holds high by kit
+buffers on the macro's supply (as from the controller), every input is held low through
+200 ohm, and DOUT carries the load of the top-level benches. The macro's array shares the
+macro's ground, so the array's own figure still needs the separate circuit. Driving the holds
+from sources needs neither the controller nor a clock, and both figures come from one run.
+Q, QB, RB and RBB of every cell in both arrays, the sense latches, the bitlines and V_S and V_R
+start at their standby levels, and the deck takes the tolerances of the array's own bench
+(gear, reltol 1e-5, vntol 1e-9, abstol 1e-15). Copies of the deck were run by hand at ff_hot:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Array, 20 to 30 ns (uA)
+     - Array, settled (uA)
+     - Macro, 20 to 30 ns (uA)
+     - Macro, settled (uA)
+   * - cells and latches started
+     - 2.3281
+     - 2.3202 at 1 us
+     - 5.517
+     - 5.194 at 1 us
+   * - lines started as well
+     - 2.3202
+     - 2.3200 at 1 us
+     - 5.488
+     - 5.1935 at 1 us
+   * - the bench, run on to 5 us
+     - 2.3202
+     - 2.3197 at 5 us
+     -
+     - 5.1918 at 2 us, 5.1915 at 5 us
+
+The array's window agrees with the settled array within 0.34% once the read-stack nodes start at
+VDD, and within 0.01% with the lines started as well: from zero, V_R rose after an open read
+device had pulled its stack node 0.19 V down. The macro's window stayed 5.7% high. Its periphery
+holds nodes that an NMOS charges towards VDD - Vt, such as the tail of each sense amplifier
+(1.193 V at 20 ns and 1.220 V at 300 ns in the copy with the lines started) and the stacks of
+the row selects and predecoders, whose current falls off about as 1/t. The bench therefore runs
+to 1 us with a 1 ns step (about 3.5 minutes of CPU at ff_hot), averages the macro from 990 to
+1000 ns and the array from 20 to 30 ns. At ff_hot the macro's figure agrees with the 5 us copy
+within 0.04%. At ss_cold, -40 C, where the macro draws about 10 nA, the same tail is a larger
+part: 0.0130 uA at 1 us, 0.0109 uA at 2 us and 0.0096 uA at 5 us, so the figures there are upper
+bounds by a few nA. An operating point instead of the start from initial conditions was tried at
+ss_cold, -40 C, with the cells' nodes held by their initial conditions, and was stopped after 10
+minutes of CPU in gmin stepping.
+
+Figures (``signoff sim signoff/sram.toml wake --corner CORNER --samples 0`` and ``signoff sim
+signoff/sram.toml leakage --corner CORNER``, ss at 85 C with ``--at temp=-40,85`` for the
+leakage and through the row wake_up_hot for the wake):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - wake_ns
+     - Standby, clock running (uA)
+     - Standby, CLK low (uA)
+     - Array alone (uA)
+   * - ss_cold, -40 C
+     - 18.205
+     - 1.210
+     - 0.0130
+     - 0.0017
+   * - ss, 1.08 V, 85 C
+     - 18.793
+     - 1.337
+     - 0.0852
+     - 0.0305
+   * - ff_hot
+     - 16.816
+     - 6.872
+     - 5.194
+     - 2.320
+
+No cell lost its word and the read presented together with SLEEP read all 16 bits in every wake
+run. The gate adds about 0.15 ns to the wake-up at ss, 1.08 V, 85 C (18.64 ns before it), which
+leaves 1.21 ns of the 20 ns. With the clock running, the macro draws about 1.2 uA more than with
+CLK low at 1.08 V, for the inner clock nodes of the gating cell, about 11 fF switched at 100 MHz
+(its clock pin is charged from the clock's own source). The wake bench's window still holds some
+start-up current of the periphery, since its lines start from zero, about 0.2 uA at ff_hot by
+that difference, so its figure is on the high side.
+
+The own row standby_current holds the wake bench's figure at ff_hot, where the macro leaks most,
+to at most 8 uA: the array's 2.3 uA, 2.9 uA of leakage in the periphery and 1.45 uA of clock into
+the gating cell make about 6.6 uA, and the rest is left for the start-up current in the bench's
+window and the wiring of a drawn periphery. The own row wake_up_hot holds the wake-up at ss,
+1.08 V, 85 C, where the access is slowest, to the 20 ns of the locked row wake_up.

@@ -339,8 +339,10 @@ offset, wake, leakage and model benches at ss_cold, ff_hot and ss at 85 C. The w
 revision that answers C1 to C5 and C8 (a cell sized to 4 sigma with one boost capacitor, and
 write benches that take both ends of the word-line level) was then reviewed by a reader who had
 no part in it and got only the specification and the revised plan; its findings are D1 to D4.
-C7 and C9 to C15 belong to the temperature-flat timer, the standby current, the model and the
-datasheet, which are not built yet, and stand in ``signoff/pending`` under review_open.
+C7, C9 to C11 and C14 belong to the temperature-flat timer, the model and the datasheet, which
+are not built yet, and stand in ``signoff/pending`` under review_open. C12, C13 and C15 are fixed
+by the clock gating and the reworked wake and leakage benches (design notes, standby current and
+wake-up phase).
 
 .. list-table::
    :header-rows: 1
@@ -431,13 +433,19 @@ datasheet, which are not built yet, and stand in ``signoff/pending`` under revie
      - Wake-up is measured at the kindest SLEEP phase (18.64 ns at the late phase against
        13.075 ns).
      - moderate
-     - Open, in the timer and standby work.
-     - review_open in signoff/pending
+     - The wake bench lowers SLEEP 0.25 ns after a falling edge, and the first read lands at
+       the first rising edge after READY rises: 18.79 ns at ss, 1.08 V, 85 C with the clock
+       gate.
+     - own row wake_up_hot (wake bench at ss_cold, 85 C) and the locked row wake_up, both
+       met in ``signoff sim signoff/sram.toml wake --corner ss_cold --samples 0``
    * - C13
      - The macro draws 45.3 uA in standby with the clock running.
      - moderate
-     - Open, in the standby work (clock gated by READY).
-     - review_open in signoff/pending
+     - The clock of the control block's registers passes the kit's gating cell with READY as
+       its enable. The wake bench prints the standby current with the clock running: 1.34 uA
+       at ss, 1.08 V, 85 C and 6.87 uA at ff_hot.
+     - own row standby_current at ff_hot (at most 8 uA), met in ``signoff sim
+       signoff/sram.toml wake --corner ff_hot --samples 0``
    * - C14
      - SAE fires 0.42 to 0.82 ns after the split reaches 120 mV and rises in 430 ps.
      - minor
@@ -447,8 +455,11 @@ datasheet, which are not built yet, and stand in ``signoff/pending`` under revie
      - The leakage bench leaves the read-stack nodes free, so its window holds their start-up
        (1.103 uA against 1.026 uA settled).
      - minor
-     - Open, in the standby work.
-     - review_open in signoff/pending
+     - The read-stack nodes, bitlines, V_S and V_R start at VDD, with the tolerances of the
+       array's own bench. The array's window agrees with a 1 us run within 0.01%. The macro
+       beside it is averaged at the end of a 1 us run.
+     - leakage bench (array_leakage_ua, standby_current_ua), 1 us and 5 us copies in the design
+       notes; the stretch row standby_leakage stays missed for the cell's own leakage
    * - D1
      - 20 samples reach about 1.9 sigma of the lone-1 cell, where a die of 256 cells needs
        about 4 sigma.
