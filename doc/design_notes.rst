@@ -1173,7 +1173,13 @@ The address registers and the access flag share the gated clock, so the timer st
 earlier than the decoder, and the time from the access flag clearing to the next capture edge
 does not change. The read at ss_cold (``signoff sim signoff/sram.toml read --corner ss_cold
 --samples 0 --out build/me/read``) took 3.467 ns at -40 C and 4.055 ns at 85 C, against 3.268
-and 3.856 ns in the CI run of commit 9f67f8a, with a bitline split of 348.3 and 547.5 mV.
+and 3.856 ns in the CI run of commit 9f67f8a, with a bitline split of 348.3 and 547.5 mV. The
+other benches rerun with the gate kept their figures within the same margins: the write at
+ss_cold released the driver 0.484 ns after WL was low and took 2.279 ns at 85 C as before
+(``signoff sim signoff/sram.toml write --corner ss_cold --samples 0``), the model's access
+differed from the macro's by 1.01% at tt (``signoff sim signoff/sram.toml model --corner tt``),
+and the average power at tt rose from 427.16 to 430.92 uW (``signoff sim signoff/sram.toml
+power --corner tt``).
 
 Every top-level bench holds RST_N low from 0.5 to 1.5 ns, which raises READY at once, and its
 first access edge is at 5 ns. In the read deck of that run at ss_cold, -40 C, cut to 7 ns and
