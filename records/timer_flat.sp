@@ -15,7 +15,8 @@ xdut in out vdd 0 fag9t_timer_flat
 * load: wire, an inverter, a timer stage and an AND4 input
 c_wire out 0 3f
 xload_inv load_inv out vdd 0 sg13g2_inv_1
-xload_stage out load_stage vdd 0 fag9t_timer_stage
+* START held high, as during an access
+xload_stage out load_stage vdd vdd 0 fag9t_timer_stage
 xload_and load_and out vdd vdd vdd vdd 0 sg13g2_and4_2
 
 .options reltol=1e-4
