@@ -1166,7 +1166,7 @@ V_S dip as long as it is, while at ss, 1.08 V, 85 C the same chain stretches the
 of V_S with a delay that holds over temperature, set to the chain's delay at ss_cold.
 
 IN drives an inverter (INB) and a wide driver (DRV), which charges a 132 um2 MIM capacitor
-through a series pair of poly resistors, XR1 (rppd, 1.0/22.85 um) and XR2 (rhigh, 2.0/0.7 um).
+through a series pair of poly resistors, XR1 (rppd, 1.0/23.65 um) and XR2 (rhigh, 2.0/0.7 um).
 A long-channel inverter (XP1 4.5/0.5 um, XN1 1.5/0.5 um) senses the RC node, and two short
 inverters sharpen its edge into a NOR with INB, so OUT is IN and the sensed ramp. When IN falls,
 INB turns OUT off two gates later and XNR empties the capacitor, so the reset does not wait for
@@ -1207,36 +1207,36 @@ build/records/timer_flat_options.csv, except those marked as probe runs.
      - OUT rise / fall, worst (ps)
    * - tt, typ, typ
      - 1.20 V
-     - 1.489 / 1.501 / 1.529
+     - 1.522 / 1.535 / 1.563
      - 2.7 %
      - 0.103
      - 85 / 79
    * - tt, typ, typ
      - 1.08 V
-     - 1.605 / 1.605 / 1.621
+     - 1.639 / 1.639 / 1.656
      - 1.0 %
      - 0.126
      - 99 / 93
    * - ss, wcs, wcs
      - 1.08 V
-     - 2.001 / 1.989 / 1.996
+     - 2.042 / 2.031 / 2.038
      - 0.6 %
      - 0.157
      - 120 / 107
    * - ff, bcs, bcs
      - 1.32 V
-     - 1.143 / 1.165 / 1.200
+     - 1.170 / 1.193 / 1.229
      - 5.0 %
      - 0.073
      - 62 / 64
    * - ff, bcs, bcs
      - 1.08 V
-     - 1.278 / 1.286 / 1.310
+     - 1.306 / 1.314 / 1.338
      - 2.5 %
      - 0.102
      - 80 / 82
 
-T at ss_cold is 2.001 ns. The reset is at most 0.157 ns, within the 0.2 ns that lets the whole
+T at ss_cold is 2.042 ns. The reset is at most 0.157 ns, within the 0.2 ns that lets the whole
 timer clear together when START falls, and every edge of OUT is under 150 ps. A second pulse
 after 5 ns low gives the same T within 0.4 ps, and a 1 ns pulse, shorter than T, leaves OUT below
 15 mV at every corner.
@@ -1297,9 +1297,12 @@ res_wcs and cap_wcs, seeds 1 to 30) the mean of T is 2.007 ns and its standard d
 (1.0 %). The record does not split the sigma between the transistors, the resistors and the
 capacitor.
 
-In the macro XR1 is 23.65 um, 0.8 um longer than in the record, which sets D1 to D5 at ss_cold
-near the chain's 2.04 ns there before the stage. The stage's wiring and its results in the macro
-are in the next section.
+XR1 was then made 23.65 um long, 0.8 um more than in the trim and option runs above, which sets
+T at ss_cold to the chain's 2.04 ns there before the stage. The corner table and the mismatch
+figures below it are of the netlist with 23.65 um (``make timer-flat`` on commit c64c96e, with
+the timer stage in the load given its START pin). Over 30 samples at ss_cold the mean of T is
+then 2.048 ns and its standard deviation 20.3 ps. The stage's wiring and its results in the
+macro are in the next section.
 
 Timer clear and the return of V_S
 ---------------------------------
