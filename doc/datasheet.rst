@@ -57,14 +57,16 @@ Operation
 ---------
 
 ADDR, EN, WE and DIN are captured at the rising edge of CLK together with READY. A captured
-access sets the access flag, which starts an eight-stage delay chain. Its taps D1 to D8 time
-every step of the access, and D8 clears the flag, so an access ends within the high phase and
-the first half of the low phase at every corner. Precharge of the bitlines is off while the flag
-is set.
+access sets the access flag, which starts the timer. Its taps D1 to D8 time every step of the
+access. Seven of them come from a delay chain, and D5, which ends the write assist, comes from D1
+through a poly resistor and a MIM capacitor, so that its delay holds from -40 to 85 C. D8 clears
+the flag, and every tap then falls at once, so the flag is clear at least 2 ns before the next
+rising edge at every corner. Precharge of the bitlines is off while the flag is set.
 
 In a read, the row's read line RL rises and its read foot V_R falls from D1, one bitline of
 each column is discharged by the selected cell's read stack, SAE fires at D3, the StrongARM
-sense amplifiers decide, and their set-reset latches drive DOUT. RL and V_R return at D5. DOUT
+sense amplifiers decide, and their set-reset latches drive DOUT. RL and V_R return at D4, once
+the amplifiers have decided, and SAE falls at D5. DOUT
 changes only in read cycles, so it holds through writes, idle cycles and standby.
 
 In a write, the write driver takes BL to the data for the whole access. The row's V_S (the
@@ -100,7 +102,7 @@ above VDD from D3 to D6, and it falls at D7. V_S returns with the word line stil
     CLK     __/~~~~~~~~~\_________/~~~~~~~~~\_________/~~
     ADDR    X==A0=======X=========X==A1=======X=========X
     EN,WE   X==read=====X=========X==write====X=========X
-    D1..D8     |D1 D3 D5   D8|        |D1 D2 D3 D5 D7 D8|
+    D1..D8     |D1 D3 D4 D5 D8|       |D1 D2 D3 D5 D7 D8|
     RL,V_R  ______/~~~~\___________________________________
     SAE     _________/~~\__________________________________
     DOUT    ==old==========X==word A0======================
