@@ -5,8 +5,9 @@ duty-cycled 2.4 GHz radio on IHP SG13G2. It runs from 1.08 to 1.32 V on sg13_lv 
 85 C at 100 MHz. The cell has nine transistors: it writes a whole row through one NMOS per cell
 from a single bitline, with the row's V_S line dipped and the word line bootstrapped above VDD,
 and it reads differentially through stacked read devices onto BL and BLB, so a read cannot
-disturb it. An access starts at the rising clock edge and is timed by an eight-stage delay
-chain. A falling-edge standby controller holds every V_S and V_R line and the precharge at VDD
+disturb it. An access starts at the rising clock edge and is timed by a delay chain, with the
+end of the write assist timed by a poly resistor into a MIM capacitor, whose delay holds over
+temperature. A falling-edge standby controller holds every V_S and V_R line and the precharge at VDD
 in standby.
 
 The macro exists as transistor netlists of its blocks, and the 16 x 16 array is drawn in Magic,
@@ -30,7 +31,7 @@ goes through the kit's OpenROAD flow (flow/). doc/datasheet.rst is the reference
     +--------v-+      |          |                       |        |
     | fag9t_   |------+   +------v-------+   +-----------v------+ |
     | timer    | D1..D8   | fag9t_rowdec |   | fag9t_colio      | |
-    | 8 stages |          | predecode,   |   | precharge, write | |
+    | chain+RC |          | predecode,   |   | precharge, write | |
     +----------+          | WL (boosted),|   | driver on BL     | |
                           | RL, VS, VR   |   +--------+---------+ |
                           +------+-------+            | BL, BLB   |
