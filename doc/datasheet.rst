@@ -66,7 +66,7 @@ rising edge at every corner. Precharge of the bitlines is off while the flag is 
 In a read, the row's read line RL rises and its read foot V_R falls from D1, one bitline of
 each column is discharged by the selected cell's read stack, SAE fires at D3, the StrongARM
 sense amplifiers decide, and their set-reset latches drive DOUT. RL and V_R return at D4, once
-the amplifiers have decided, and SAE falls at D5. DOUT
+the amplifiers have decided, and SAE falls at D7. DOUT
 changes only in read cycles, so it holds through writes, idle cycles and standby.
 
 In a write, the write driver takes BL to the data for the whole access. The row's V_S (the

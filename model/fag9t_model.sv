@@ -187,11 +187,11 @@ module fag9t_model (
         tap[5] = tap[1] + dip;
         for (int k = 6; k <= 8; k++) tap[k] = tap[5] + (k - 5) * stage;
 
-        // read: RL from D1 to D4, SAE from D3 to D5
+        // read: RL from D1 to D4, SAE from D3 to D7
         rl_rise  = tap[1] + rden;
         rl_fall  = tap[4] + rden;
         sae_rise = tap[3] + sae;
-        sae_fall = tap[5] + sae;
+        sae_fall = tap[7] + sae;
 
         // uA times ns over fF gives V
         split = read_current * (sae_rise - rl_rise) / c_bl;

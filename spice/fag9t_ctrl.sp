@@ -51,12 +51,13 @@ xhp PHB PCH_HOLD VDD VSS sg13g2_inv_1
 xhs VSHB VS_HOLD VDD VSS sg13g2_inv_1
 xhr VRHB VR_HOLD VDD VSS sg13g2_inv_1
 
-* read: RL and VR from D1 to D4, SAE from D3 to D5
+* read: RL and VR from D1 to D4, SAE from D3 to D7
 * RL ends a stage after SAE, once the amplifiers have decided, so that the falling line of each
-* column stops well above VSS
+* column stops well above VSS. SAE ends at D7, which follows D3 by the flat stage's delay however
+* slow the chain is, so a slow chain delays the read instead of leaving SAE unfired.
 xrden RDENI READ D1 D4B VRHB VDD VSS sg13g2_and4_1
 xrdenb RDEN RDENI VDD VSS sg13g2_buf_2
-xsae SAEI READ D3 D5B VDD VSS sg13g2_and3_2
+xsae SAEI READ D3 D7B VDD VSS sg13g2_and3_2
 * 16 amplifiers and 12 fF of wire, about 125 fF, which a buf_4 took 430 ps to raise
 xsaeb SAE SAEI VDD VSS sg13g2_buf_16
 
