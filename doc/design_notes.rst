@@ -1393,16 +1393,27 @@ stays on D3 of the chain: a second flat stage for SAE would shorten the read at 
 about as much power again.
 
 The planted fault timer_pull_down_long draws the pull-down of every chain stage 2 um long. With
-D5 from the flat stage, D3 then comes after D5, so SAE, which is high from D3 to D5, never rises.
-The read deck first left such a read unmeasured, because its measures of SAE and of the lines at
-SAE found nothing, and then because a DOUT bit that a failed first read left at the second read's
+D5 from the flat stage and SAE high from D3 to D5, D3 then came after D5 and SAE never rose. The
+read deck first left such a read unmeasured, because its measures of SAE and of the lines at SAE
+found nothing, and then because a DOUT bit that a failed first read left at the second read's
 word had no edge to find. signoff counts an unmeasured row as not run, so the fault would not
 have been caught. The deck now counts a read without SAE as a split of 0 mV (the bench lists the
 two SAE measures in may_fail), and a bit that already holds its value 0.5 ns after the edge as
 wrong. On a patched copy of commit e69a242 (``signoff sim signoff/sram.toml read --corner ss_cold
 --samples 0``) the read gave 32 wrong bits, an access of 10 ns and a split of 0 mV at both
-temperatures, and an access flag margin of 1.04 ns at 85 C, so read_access fails as the fault
-entry expects. The unpatched deck at tt gave 2.227 / 2.723 ns and 516.2 / 713.0 mV (-40 / 85 C).
+temperatures. The model bench on the same copy stopped, because it had no SAE edge to take, so
+the model's access was not moved.
+
+SAE now ends at D7 instead of D5. D7 follows D3 by the flat stage's delay whatever the speed of
+the chain (two chain stages before D5 against two after it), so a slow chain delays SAE and the
+read instead of leaving SAE unfired, and SAE stays high 1.5 to 2 ns, far longer than a decision.
+On a patched copy of commit ba4023c the read at ss_cold took 4.696 ns at -40 C and left 32 wrong
+bits at 85 C (access 10 ns, access flag margin 0.854 ns), so read_access and access_flag_margin
+fail, and the model bench at tt (``signoff sim signoff/sram.toml model --corner tt``) gave a
+stage of 0.8435 ns against 0.4816 ns and a model access of 3.683 ns against 2.474 ns, 1.86 % from
+the patched macro's 3.753 ns. Unpatched, the read at ss_cold gave 3.459 / 4.096 ns, 343.1 /
+540.9 mV and a flag margin of 3.807 / 3.216 ns, and at ff_hot 1.706 / 2.136 ns, 650.6 / 856.2 mV
+and 6.850 / 6.310 ns (-40 / 85 C), with the clock gate merged.
 
 Standby current and wake-up phase
 ---------------------------------

@@ -456,8 +456,9 @@ review_open.
    * - C14
      - SAE fires 0.42 to 0.82 ns after the split reaches 120 mV and rises in 430 ps.
      - minor
-     - SAE is driven by a sg13g2_buf_16 and rises in 112 ps at ss_cold, and RL ends at D4, a
-       stage after SAE. SAE stays on the chain's D3: a second temperature-flat stage would cost
+     - SAE is driven by a sg13g2_buf_16 and rises in 112 ps at ss_cold, RL ends at D4, a stage
+       after SAE, and SAE ends at D7, which a slow chain cannot bring ahead of D3. SAE stays on
+       the chain's D3: a second temperature-flat stage would cost
        about as much power as the first, which took the average power at tt from 427.2 to
        475.0 uW against the 500 uW limit (design notes, timer clear and the return of V_S).
      - rows read_access and bitline_split at every corner and both temperatures, row
