@@ -196,23 +196,21 @@ fs_cold, the sense offset rows 40 samples at every corner.
 
 .. include:: datasheet_results.rst
 
-The wake-up row of these tables comes from the bench of that run, which lowered SLEEP just
-after a rising edge and had no clock gating. The figures at the latest SLEEP phase are given
-under Standby, above.
+In that run every binding row is met and signoff/sram.toml ends SIGNOFF PASS. The stretch row
+of standby leakage is missed (2.32 uA against 0.5 uA at ff_hot) and stands in signoff/pending.
+The write of 1 is met with the cell sized to 4 sigma: the slowest of 20 samples writes in
+1.836 ns at ss_cold, 1.339 ns at sf_hot and 1.427 ns at fs_cold, and a lone 1 whose N1, N2 and N3
+are 4 sigma out writes in 1.757 ns at ss_cold (own row write_sigma). The write at ss, 1.08 V,
+85 C takes 1.587 ns (own row write_time_slow_hot), because V_S now returns a fixed time after D1
+(design notes, timer clear and the return of V_S). With all ones written over all zeros at
+1.32 V the row decoder and the written N3 see at most 1.545 V (ss_cold), and with the
+checkerboard and the lone 1 at most 1.533 V (ss_cold), against the own 1.56 V. The access flag
+clears at least 3.216 ns before the next rising edge (ss, 85 C). Wake-up with SLEEP at its
+latest phase takes at most 18.81 ns (ss, 1.08 V, 85 C), and the macro draws 6.99 uA in standby
+with the clock running at ff_hot (own rows wake_up_hot and standby_current).
 
-In that run one binding row is missed: the write at ss, 1.08 V, 85 C takes 2.279 ns, because the
-write of 0 waits for V_S to return at D5, which the delay chain that times it holds back most at
-the hot end (design notes, write of 0 at ss, 1.08 V, 85 C). It stands in signoff/pending, as
-does the stretch row of standby leakage. The write of 1 is met with the cell sized to 4 sigma:
-the slowest of 20 samples writes in 1.854 ns at ss_cold, 1.929 ns at sf_hot and 1.547 ns at
-fs_cold (in the nominal runs at ss_cold and sf_hot the write of 0 is the slower one), and a
-lone 1 whose N1, N2 and N3 are 4 sigma out writes in 1.656 ns at ss_cold (own row write_sigma).
-With all ones written over all zeros at 1.32 V the row decoder and the written N3 see at most
-1.546 V (ss_cold), and with the checkerboard and the lone 1 at most 1.547 V (ff_hot), against
-the own 1.56 V. The own case of ff, 1.32 V, 85 C with the capacitors at wcs, outside the five
-corners, reaches 1.5805 V and stands in signoff/pending (design notes, corners at their
-crossings). The static noise margin in hold of the schematic cell is at least 356 mV (ff_hot, a
-stored 0), against the own 300 mV; it is 424, 455, 370 and 422 mV at tt, ss_cold, sf_hot and
+The static noise margin in hold of the schematic cell is at least 356 mV (ff_hot, a stored 0),
+against the own 300 mV; it is 424, 455, 370 and 422 mV at tt, ss_cold, sf_hot and
 fs_cold.
 
 Model
@@ -342,19 +340,21 @@ capacitor kicked at D3, so N3 drives well above threshold. Probes of one row at 
 95 of 96 cells at 1.24 V and all at 1.28 V (design notes, write of 1 at ss, -40 C).
 
 V_S as the row write assist. V_S is low only on the row being written, from D1 to D5, and at VDD
-in hold, read and standby. The margin of the assist is the write time against the 2 ns of the
-specification: in the CI run of commit 9f67f8a the slowest of 20 samples took 1.854 ns at
-ss_cold, 1.929 ns at sf_hot and 1.547 ns at fs_cold, and the model bench of that run puts the
-nominal write at tt at about 1.26 ns from WL (t_cell_write). The write of 1 at ss_cold, which
-the boost alone could not close for the first cell, now has 0.34 ns left with one cell 4 sigma
-out (1.656 ns), because the cell's N1 is long, N2 wide and Q and QB are drawn apart; the one 4.5
-um boost capacitor keeps the row decoder at or under 1.547 V at 1.32 V at every corner. The
-write of 0 at ss, 1.08 V, 85 C (2.279 ns) is the open row.
+in hold, read and standby. D5 comes from D1 through the timer's temperature-flat stage, so the
+dip is as long at 85 C as at -40 C. The margin of the assist is the write time against the 2 ns
+of the specification: in the CI run of commit 5e02a16 the slowest of 20 samples took 1.836 ns at
+ss_cold, 1.339 ns at sf_hot and 1.427 ns at fs_cold, and the write at ss, 1.08 V, 85 C took
+1.587 ns. The model bench of the CI run of commit 9f67f8a puts the nominal write at tt at about
+1.26 ns from WL (t_cell_write). The write of 1 at ss_cold, which the boost alone could not close
+for the first cell, has 0.24 ns left with one cell 4 sigma out (1.757 ns), because the cell's N1
+is long, N2 wide and Q and QB are drawn apart. The one 4.5 um boost capacitor keeps the row
+decoder at or under 1.545 V at 1.32 V at every corner.
 
 Read stacks sized for bitline split. Each read stack of two 0.30/0.13 um devices carries the
 read current i_read (about 61 uA at tt) onto a bitline of about 37 fF (drawn array, precharge,
 write driver and sense input), both from the model bench of the CI run of commit 9f67f8a. SAE
-fires two timer stages after RL rises, and in that run the smallest split at SAE is 347 mV at
+fires two timer stages after RL rises, and in the CI run of commit 5e02a16 the smallest split at
+SAE is 343 mV at
 ss_cold, -40 C, against the 120 mV of the specification and a sense offset sigma of at most 9.6
 mV. The read stacks never connect to Q or QB through a channel, so a read cannot disturb the
 cell.

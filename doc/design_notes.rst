@@ -680,7 +680,12 @@ read bench's 50 ps step, took 3,481 s and 405 CPU minutes for the whole ``.ci/ru
 and 403 CPU minutes for signoff/sram.toml (spec 2,818 s, planted faults 581 s). The wall time
 is within the 100 minutes that CI must keep; the 45 minutes and 240 CPU minutes are not. The CI
 run of commit bd1c755, whose model and write_sigma benches use signoff's ngspice start-up file,
-gave the same figures in 3,488 s and 408 CPU minutes.
+gave the same figures in 3,488 s and 408 CPU minutes. The CI run of commit 5e02a16, with the
+temperature-flat timer, the 50 ps step in the pattern and write decks, the clock gate, the wake
+bench at the latest SLEEP phase with its own run at ss, 85 C, and the leakage bench of the whole
+macro run to 1 us, took 4,010 s and 469 CPU minutes for the whole ``.ci/run``, and 3,883 s and
+467 CPU minutes for signoff/sram.toml (spec 3,304 s, planted faults 578 s). The six pattern runs
+took 1,991 to 2,397 s each, against 1,649 to 2,045 s in the run of commit bd1c755.
 
 Write of 1 with mismatch at ss_cold
 -----------------------------------
@@ -1364,6 +1369,11 @@ the next table.
      - 1.530
      - not run
      - 1.532
+
+In the CI run of commit 5e02a16, with the 50 ps step of the write decks and the clock gate,
+write_sigma took 1.757 ns (equal split 1.711 ns), the slowest of 20 samples 1.836 ns at ss_cold,
+1.339 ns at sf_hot and 1.427 ns at fs_cold, and the write at ss, 1.08 V, 85 C 1.587 ns. The
+difference from the 1.645 ns above was not traced to one of the two changes.
 
 The flat stage's input inverter loads D1 more than a chain stage did, which slows D1's edge and
 moves D2, D3 and SAE by about 70 ps, and with it the access. In a hand rerun of the read deck at

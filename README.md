@@ -64,9 +64,9 @@ goes through the kit's OpenROAD flow (flow/). doc/datasheet.rst is the reference
 
 ## Results
 
-The table below is signoff's spec/table.md of the CI run on a clean clone of commit 9f67f8a
-(2026-12-26, `.ci/run`, ending SIGNOFF OPEN); the CI run of commit bd1c755 on the same day gave
-the same table. Every transistor figure comes from the extracted
+The table below is signoff's spec/table.md of the CI run on a clean clone of commit 5e02a16
+(2026-12-26, `.ci/run`, signoff/sram.toml ending SIGNOFF PASS). Every transistor figure comes
+from the extracted
 array with its wiring and coupling capacitance, driven by the schematic netlists of the
 periphery; signoff calls this "on the schematic" because the periphery has no layout. The model
 row compares the real-number model with a read of that macro at each corner, and the controller
@@ -77,43 +77,49 @@ rows come from Icarus and the kit's OpenROAD flow.
 | Checkerboard and its inverse written and read back at 100 MHz | at least 512 | 512 | bits | tt | 512 | 512 | met on the schematic |
 | Checkerboard and its inverse at 100 MHz, typical corner | at least 512 | 512 | bits | tt | 512 | 512 | met on the schematic |
 | Checkerboard and its inverse at 1.0 V, typical corner | at least 512 | 512 | bits | tt vdd=1.0 | 512 | 512 | met on the schematic (stretch) |
-| Write of 0 and of 1 from WL rising, slowest mismatch sample | at most 2 | 1.9286 | ns | sf_hot sample 2 | 1.4782 | 1.9286 | met on the schematic |
-| Model read access against the extracted macro, absolute error | at most 10 | 1.71 | % | tt | 0.86 | 1.71 | met on the schematic |
-| Read access, clock edge to valid DOUT, at both ends of the temperature range | at most 5 | 3.8561 | ns | ss_cold temp=85 | 1.6194 | 3.8561 | met on the schematic |
-| Bitline split at sense enable, at both ends of the temperature range | at least 120 | 347.37 | mV | ss_cold temp=-40 | 347.37 | 865.82 | met on the schematic |
+| Write of 0 and of 1 from WL rising, slowest mismatch sample | at most 2 | 1.8362 | ns | ss_cold sample 12 | 1.2877 | 1.8362 | met on the schematic |
+| Model read access against the extracted macro, absolute error | at most 10 | 2.57 | % | ff_hot | 0.26 | 2.57 | met on the schematic |
+| Read access, clock edge to valid DOUT, at both ends of the temperature range | at most 5 | 4.096 | ns | ss_cold temp=85 | 1.7056 | 4.096 | met on the schematic |
+| Bitline split at sense enable, at both ends of the temperature range | at least 120 | 343.09 | mV | ss_cold temp=-40 | 343.09 | 856.19 | met on the schematic |
 | Sense-amplifier input offset sigma, untrimmed, schematic | at most 15 | 9.5912 | mV | ff_hot, sigma of 40 samples | 7.554 | 9.5912 | met on the schematic |
-| Wake-up from standby to the first correct read, data retained | at most 20 | 13.077 | ns | ss_cold | 11.797 | 13.077 | met on the schematic |
-| Average power at 100 MHz, reads and writes alternating | at most 500 | 427.16 | uW | tt | 427.16 | 427.16 | met on the schematic |
-| Array standby leakage, fast corner, 85 C | at most 0.5 | 2.3975 | uA | ff_hot | 2.3975 | 2.3975 | missed on the schematic (stretch) |
+| Wake-up from standby to the first correct read, data retained | at most 20 | 18.207 | ns | ss_cold | 16.854 | 18.207 | met on the schematic |
+| Average power at 100 MHz, reads and writes alternating | at most 500 | 479.17 | uW | tt | 479.17 | 479.17 | met on the schematic |
+| Array standby leakage, fast corner, 85 C | at most 0.5 | 2.3202 | uA | ff_hot | 2.3202 | 2.3202 | missed on the schematic (stretch) |
 | Standby controller, self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Standby controller outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Standby controller setup slack, slow and fast corners, 5% derate | at least 0 | 2.8124 | ns | tt | 2.8124 | 2.8124 | met |
 | Standby controller hold slack, slow and fast corners, 5% derate | at least 0 | 0.1655 | ns | tt | 0.1655 | 0.1655 | met |
 | Standby controller routed with no violation | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Cells whose Q or QB differs from the stored word after standby and the first read, of 256 | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
+| Wake-up from standby to the first correct read at ss, 1.08 V, 85 C, SLEEP falling 0.25 ns after a falling edge | at most 20 | 18.809 | ns | ss_cold temp=85 | 18.809 | 18.809 | met on the schematic |
+| Macro supply current in standby with the clock running, holds on, averaged over two clock periods | at most 8 | 6.9936 | uA | ff_hot | 6.9936 | 6.9936 | met on the schematic |
 | Correct DOUT bits of a read presented together with SLEEP | at least 16 | 16 | bits | tt | 16 | 16 | met on the schematic |
-| Largest voltage across two terminals of a row-decoder device or a written N3, 40 mV under the 1.6 V limit of the kit's lv MOS | at most 1.56 | 1.5469 | V | ff_hot vdd=1.32 | 1.5094 | 1.5469 | met on the schematic |
-| Largest voltage across two terminals of a row-decoder device or a written N3 when a row of zeros takes all ones | at most 1.56 | 1.546 | V | ss_cold vdd=1.32 | 1.4968 | 1.546 | met on the schematic |
-| Write of a lone 1 over its inverse from WL at 50%, the far-end cell's N1, N2 and N3 shifted by 4 sigma together in the slowing direction, worst of the splits tried | at most 2 | 1.6561 | ns | ss_cold | 1.6561 | 1.6561 | met on the schematic |
+| Largest voltage across two terminals of a row-decoder device or a written N3, 40 mV under the 1.6 V limit of the kit's lv MOS | at most 1.56 | 1.5332 | V | ss_cold vdd=1.32 | 1.5092 | 1.5332 | met on the schematic |
+| Largest voltage across two terminals of a row-decoder device or a written N3 when a row of zeros takes all ones | at most 1.56 | 1.5447 | V | ss_cold vdd=1.32 | 1.5123 | 1.5447 | met on the schematic |
+| Write of a lone 1 over its inverse from WL at 50%, the far-end cell's N1, N2 and N3 shifted by 4 sigma together in the slowing direction, worst of the splits tried | at most 2 | 1.7572 | ns | ss_cold | 1.7572 | 1.7572 | met on the schematic |
 | Static noise margin in hold of the schematic cell, the smaller of its two states, by equal noise sources in series with the gates of the storage pair | at least 300 | 356.33 | mV | ff_hot | 356.33 | 454.67 | met |
 | Cells of the written row that end with the wrong value | at most 0 | 0 | cells | tt | 0 | 0 | met on the schematic |
-| Largest bump on a storage node of the rows beside the written row, of VDD | at most 10 | 4.527 | % | fs_cold | 3.9494 | 4.527 | met on the schematic |
-| Write driver released after the word line is below 10% of VDD | at least 0 | 0.36664 | ns | ff_hot | 0.36664 | 0.56412 | met on the schematic |
+| Largest bump on a storage node of the rows beside the written row, of VDD | at most 10 | 4.5814 | % | tt | 3.8815 | 4.5814 | met on the schematic |
+| Write driver released after the word line is below 10% of VDD | at least 0 | 0.37298 | ns | ff_hot | 0.37298 | 0.57176 | met on the schematic |
 | Sense-amplifier trip point on one column, largest magnitude of 40 samples | at most 60 | 24.67 | mV | ff_hot sample 9 | 0.007 | 24.67 | met on the schematic |
-| Write of 0 and of 1 from WL rising at ss, 1.08 V, 85 C, nominal models | at most 2 | 2.2793 | ns | ss_cold temp=85 | 2.2793 | 2.2793 | missed on the schematic |
+| Write of 0 and of 1 from WL rising at ss, 1.08 V, 85 C, nominal models | at most 2 | 1.5865 | ns | ss_cold temp=85 | 1.5865 | 1.5865 | met on the schematic |
+| Time from D8 falling, which clears the access flag, to the next rising clock edge, after a write and after a read | at least 2 | 3.2161 | ns | ss_cold temp=85 | 3.2161 | 6.8498 | met on the schematic |
 
-One binding row is missed: the write at ss, 1.08 V, 85 C (2.279 ns), whose write of 0 waits for
-V_S to return through a delay chain that slows with temperature (design notes, write of 0 at ss,
-1.08 V, 85 C). It stands in signoff/pending with its attempts, beside the stretch row of standby
-leakage (2.40 uA), the own case of ff, 1.32 V, 85 C with the capacitors at wcs (1.5805 V on the
-boost against the own 1.56 V), the findings of the design review that are not fixed yet and the
-CI time budget. The write of 1 with mismatch, the write of one cell 4 sigma out and the device
-voltages with an all-ones word are met with the cell sized to 4 sigma (design notes, write of 1
-at 4 sigma). The array alone (signoff/array.toml) passes DRC in the kit's KLayout deck, LVS and
-its standby bench, and the own rule script finds every N+ area within 19.70 um of a substrate
-tie and no wide-line spacing violation. The three planted faults of signoff/sram.toml and the
-layout fault of signoff/array.toml were all caught. The datasheet (doc/datasheet.rst) gives the
-figures of the same run per corner.
+Every binding row is met. The write at ss, 1.08 V, 85 C, whose write of 0 waited for V_S to
+return through a delay chain that slows with temperature, takes 1.587 ns now that V_S returns a
+fixed time after D1 through a poly resistor into a MIM capacitor (design notes, temperature-flat
+timer stage; timer clear and the return of V_S). The access flag clears at least 3.2 ns before
+the next edge, wake-up with SLEEP at its latest phase takes at most 18.81 ns, and the clock of
+the control block is gated by READY, so the macro draws 6.99 uA in standby with the clock
+running at ff_hot. The stretch row of standby leakage (2.32 uA), the findings of the design
+review that wait for the model (C10 and C11) and the CI time budget stand in signoff/pending.
+The write of 1 with mismatch, the write of one cell 4 sigma out and the device voltages with an
+all-ones word are met with the cell sized to 4 sigma (design notes, write of 1 at 4 sigma). The
+array alone (signoff/array.toml) passes DRC in the kit's KLayout deck, LVS and its standby
+bench, and the own rule script finds every N+ area within 19.70 um of a substrate tie and no
+wide-line spacing violation. The three planted faults of signoff/sram.toml and the layout fault
+of signoff/array.toml were all caught. The datasheet (doc/datasheet.rst) gives the figures of the
+same run per corner.
 
 ## Tools
 
@@ -197,18 +203,19 @@ The first two need gnuplot (Debian package gnuplot-nox), which CI does not insta
 ## CI time
 
 `make test` runs the own tests, the own rule script and `signoff run` on each configuration.
-In the CI run of commit bd1c755 on a machine of 8 cores, the whole `.ci/run` took 3,488 s
-(about 58 minutes) and 408 CPU minutes, `make test` 3,487 s, and the configurations took:
+In the CI run of commit 5e02a16 on a machine of 8 cores, the whole `.ci/run` took 4,010 s
+(about 67 minutes) and 469 CPU minutes, `make test` 4,009 s, and the configurations took:
 
 | Configuration | Wall (s) | CPU (min) |
 |---|---|---|
-| signoff/array.toml | 40 | 2.0 |
-| signoff/sram.toml | 3,399 | 405 |
+| signoff/array.toml | 52 | 2.5 |
+| signoff/sram.toml | 3,883 | 467 |
 
-By the count of the design notes (cost of a sign-off), about 4.5 of those CPU hours are the six
-pattern runs, which start first, so that the shorter runs fill the cores around them. The spec
-check took 2,847 s and the three planted faults 551 s. The budget of 45 minutes and 240 CPU
-minutes is missed, and ci_cpu_budget stands in signoff/pending. On a machine of 2 cores the same
-run would take about 3.5 hours, past the 120 minutes after which a run does not land. The CPU
-time of one run of each bench and the attempts made are in the design notes (cost of a
-sign-off).
+The six pattern runs start first, so that the shorter runs fill the cores around them, and took
+1,991 to 2,397 s each (about 3.6 CPU hours together), against 1,649 to 2,045 s in the CI run of
+commit bd1c755, because the pattern and write decks now limit their time step to 50 ps (design
+notes, write bench stopped by the simulator). The spec check took 3,304 s and the three planted
+faults 578 s. The budget of 45 minutes and 240 CPU minutes is missed, and ci_cpu_budget stands
+in signoff/pending. On a machine of 2 cores the same run would take about 4 hours, past the 120
+minutes after which a run does not land. The CPU time of one run of each bench and the attempts
+made are in the design notes (cost of a sign-off).
