@@ -143,7 +143,7 @@ The project needs these tools, as installed on the machine it was built on:
 layout/fag9t_array.tcl draws the cell once in Magic and tiles it 16 x 16, mirrored in both
 directions, with a strap of substrate and well ties above and below the array (every N+ area
 lies within 19.70 um of a tie, against the 20 um of LU.b, by the own rule script in the CI run
-of commit 9f67f8a). The cell is 4.735 x 2.320 um. N1 lies on its side under its 0.80 um gate,
+of commit 5e02a16). The cell is 4.735 x 2.320 um. N1 lies on its side under its 0.80 um gate,
 and Q is wired along the top of the cell and QB along the bottom with the supplies between them,
 so that the extraction gives 0.101 fF from Q to QB (design notes, write of 1 at 4 sigma). The
 row lines (WL, RL, V_R and V_S) run on Metal3, the bitlines, VDD and VSS on Metal2. The figure
