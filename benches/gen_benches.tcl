@@ -65,6 +65,15 @@ proc stimulus {cycles sleep_changes} {
     return [join $lines \n]
 }
 
+# a kit buffer input and its wire on each output, from the supply vdd_load
+proc output_loads {outputs} {
+    set text ""
+    foreach output $outputs {
+        append text "xload_$output load_$output $output vdd_load 0 sg13g2_buf_1\nc_$output $output 0 5f\n"
+    }
+    return $text
+}
+
 proc top_deck {title cycles sleep_changes} {
     global period first_edge bits
     set dins {}; set douts {}
@@ -89,10 +98,7 @@ r_clk clk_s clk 100
 xtop clk en we a0 a1 a2 a3 [join $dins] [join $douts] sleep rst_n ready vdd 0 fag9t_top
 
 * output loads: a kit buffer input and its wire
-"
-    foreach dout [concat $douts ready] {
-        append text "xload_$dout load_$dout $dout vdd_load 0 sg13g2_buf_1\nc_$dout $dout 0 5f\n"
-    }
+[output_loads [concat $douts ready]]"
     return $text
 }
 
@@ -662,10 +668,7 @@ append text "
 xmacro [join $inputs] [join $outputs] ready pch_hold vs_hold vr_hold macro_vdd 0 fag9t_macro
 
 * output loads: a kit buffer input and its wire
-"
-foreach dout $outputs {
-    append text "xload_$dout load_$dout $dout vdd_load 0 sg13g2_buf_1\nc_$dout $dout 0 5f\n"
-}
+[output_loads $outputs]"
 
 # every storage node, read-stack node and sense latch, and every bitline, V_S and V_R, starts
 # where standby leaves it. A read-stack node sits at VDD between a bitline and V_R that are
