@@ -4,18 +4,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root benches model_lib.tcl]
 
-set failures 0
-proc check {case ok} {
-    global failures
-    if {$ok} {
-        puts "ok    $case"
-    } else {
-        puts "FAIL  $case"
-        incr failures
-    }
-}
-proc near {value wanted tolerance} { return [expr {abs($value - $wanted) <= $tolerance}] }
-proc fails {script} { return [catch {uplevel 1 $script}] }
+source [file join $root tests check_lib.tcl]
 
 # printed figures
 set log "Circuit: test\nclock1 = 5.0e-09 targ= 5.0e-09 trig= 0\nfigure_a = 1.5e-09\n  figure_b = -2\n"

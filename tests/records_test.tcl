@@ -5,25 +5,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 set cases [file join $root tests cases]
 source [file join $root records records_lib.tcl]
 
-set failures 0
-proc check {case ok} {
-    global failures
-    if {$ok} {
-        puts "ok    $case"
-    } else {
-        puts "FAIL  $case"
-        incr failures
-    }
-}
-proc near {value wanted tolerance} { return [expr {abs($value - $wanted) <= $tolerance}] }
-proc fails {script} { return [catch {uplevel 1 $script}] }
-proc case_text {name} {
-    global cases
-    set handle [open [file join $cases $name]]
-    set text [read $handle]
-    close $handle
-    return $text
-}
+source [file join $root tests check_lib.tcl]
 
 # printed values
 set log "i_vdd_ua = 2.5e-02\nclock1 = 5.0e-09 targ= 5.0e-09 trig= 0\n  access_ns = 3.9565e+00\n"

@@ -6,25 +6,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 set cases [file join $root tests cases]
 source [file join $root records timer_flat_lib.tcl]
 
-set failures 0
-proc check {case ok {detail ""}} {
-    global failures
-    if {$ok} {
-        puts "ok    $case"
-    } else {
-        puts "FAIL  $case $detail"
-        incr failures
-    }
-}
-proc near {value wanted tolerance} { return [expr {abs($value - $wanted) <= $tolerance}] }
-proc fails {script} { return [catch {uplevel 1 $script}] }
-proc case_text {name} {
-    global cases
-    set handle [open [file join $cases $name]]
-    set text [read $handle]
-    close $handle
-    return $text
-}
+source [file join $root tests check_lib.tcl]
 
 # printed figures
 set figures [flat_figures [case_text timer_flat_met.log]]
