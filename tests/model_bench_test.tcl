@@ -3,7 +3,6 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root benches model_lib.tcl]
-
 source [file join $root tests check_lib.tcl]
 
 # printed figures

@@ -4,7 +4,6 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 set cases [file join $root tests cases]
 source [file join $root records records_lib.tcl]
-
 source [file join $root tests check_lib.tcl]
 
 # printed values

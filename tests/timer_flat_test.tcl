@@ -3,9 +3,7 @@
 # against a stand-in stage whose OUT, DRV and RC are sources with known edges
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-set cases [file join $root tests cases]
 source [file join $root records timer_flat_lib.tcl]
-
 source [file join $root tests check_lib.tcl]
 
 # printed figures
