@@ -125,9 +125,8 @@ completes before the holds act.
 
 A SLEEP that falls just after a falling edge, as from a host on another clock, is sampled only
 at the next one, and the first read then ends one and a half periods plus the read access after
-SLEEP falls. At that phase the first correct read came 18.21 ns after SLEEP at ss_cold, 18.79 ns
-at ss, 1.08 V, 85 C and 16.82 ns at ff_hot (``signoff sim signoff/sram.toml wake --corner
-ss_cold --samples 0`` and ``--corner ff_hot``), against 20 ns. A SLEEP that falls just after a
+SLEEP falls. At that phase the first correct read came 18.21 ns after SLEEP at ss_cold, 18.81 ns
+at ss, 1.08 V, 85 C and 16.85 ns at ff_hot in the CI run of commit 5e02a16, against 20 ns. A SLEEP that falls just after a
 rising edge is served half a period sooner.
 
 .. list-table:: Standby timing at the falling edges of CLK
@@ -156,7 +155,9 @@ The standby current is drawn from VDD with the holds on. With the clock running 
 over two clock periods of the wake bench, and with CLK held low over 10 ns at the end of a 1 us
 run of the leakage bench, which also gives the array's own current
 (``signoff sim signoff/sram.toml wake --corner CORNER --samples 0`` and ``signoff sim
-signoff/sram.toml leakage --corner CORNER``, with ``--at temp=-40,85`` at ss_cold):
+signoff/sram.toml leakage --corner CORNER``, with ``--at temp=-40,85`` at ss_cold, on commit
+caf57eb, which has the clock gate and the chain timer; the CI run of commit 5e02a16 gave 6.99 uA
+with the clock running at ff_hot):
 
 .. list-table:: Standby current
    :header-rows: 1
