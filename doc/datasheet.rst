@@ -56,7 +56,11 @@ Ports
 Operation
 ---------
 
-ADDR, EN, WE and DIN are captured at the rising edge of CLK together with READY. A captured
+ADDR, EN, WE and DIN are captured at the rising edge of CLK together with READY. Their setup
+and hold times are not characterised. The clock reaches the input registers through the kit's
+clock-gating cell and a buffer, so the registers sample a little after the edge at the pin, and
+an input that changes just after the rising edge of CLK can be captured with its new value. Every
+bench of the macro's netlist changes ADDR, EN, WE and DIN 4 ns before the rising edge. A captured
 access sets the access flag, which starts the timer. Its taps D1 to D8 time every step of the
 access. Seven of them come from a delay chain, and D5, which ends the write assist, comes from D1
 through a poly resistor and a MIM capacitor, so that its delay holds from -40 to 85 C. D8 clears
@@ -209,6 +213,13 @@ checkerboard and the lone 1 at most 1.533 V (ss_cold), against the own 1.56 V. T
 clears at least 3.216 ns before the next rising edge (ss, 85 C). Wake-up with SLEEP at its
 latest phase takes at most 18.81 ns (ss, 1.08 V, 85 C), and the macro draws 6.99 uA in standby
 with the clock running at ff_hot (own rows wake_up_hot and standby_current).
+
+The average power of 479.2 uW at tt is for the power bench's data, averaged over eight
+cycles: four writes of words with eight of their 16 bits set (0xf00f, 0x9669, 0x0ff0, 0xa5a5)
+over rows that hold the checkerboard, alternating with four reads of checkerboard rows that
+return 0xaaaa and 0x5555 in turn, with a new address in all but one cycle. Data that inverts
+every bit of each word written and of DOUT at each read, such as the checkerboard written over
+its inverse or zeros written over ones, draws more than 0.5 mW.
 
 The static noise margin in hold of the schematic cell is at least 356 mV (ff_hot, a stored 0),
 against the own 300 mV; it is 424, 455, 370 and 422 mV at tt, ss_cold, sf_hot and

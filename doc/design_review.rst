@@ -472,6 +472,12 @@ review_open.
        beside it is averaged at the end of a 1 us run.
      - leakage bench (array_leakage_ua, standby_current_ua), 1 us and 5 us copies in the design
        notes; the stretch row standby_leakage stays missed for the cell's own leakage
+   * - C16
+     - Data inverting each written bit and DOUT draws over 0.5 mW; an input changing just
+       after CLK rises can be captured new.
+     - minor
+     - Datasheet and README name the power data; setup and hold not characterised.
+     - datasheet and README
    * - D1
      - 20 samples reach about 1.9 sigma of the lone-1 cell, where a die of 256 cells needs
        about 4 sigma.

@@ -121,6 +121,13 @@ wide-line spacing violation. The three planted faults of signoff/sram.toml and t
 of signoff/array.toml were all caught. The datasheet (doc/datasheet.rst) gives the figures of the
 same run per corner.
 
+The average power row (479.17 uW at tt) is for the power bench's data, averaged over eight
+cycles: four writes of words with eight of their 16 bits set (0xf00f, 0x9669, 0x0ff0, 0xa5a5)
+over rows that hold the checkerboard, alternating with four reads of checkerboard rows that
+return 0xaaaa and 0x5555 in turn, with a new address in all but one cycle. Data that inverts
+every bit of each word written and of DOUT at each read, such as the checkerboard written over
+its inverse or zeros written over ones, draws more than 0.5 mW.
+
 ## Tools
 
 The project needs these tools, as installed on the machine it was built on:
