@@ -214,12 +214,12 @@ clears at least 3.216 ns before the next rising edge (ss, 85 C). Wake-up with SL
 latest phase takes at most 18.81 ns (ss, 1.08 V, 85 C), and the macro draws 6.99 uA in standby
 with the clock running at ff_hot (own rows wake_up_hot and standby_current).
 
-The average power of 479.2 uW at tt is for the power bench's data, averaged over eight
-cycles: four writes of words with eight of their 16 bits set (0xf00f, 0x9669, 0x0ff0, 0xa5a5)
-over rows that hold the checkerboard, alternating with four reads of checkerboard rows that
-return 0xaaaa and 0x5555 in turn, with a new address in all but one cycle. Data that inverts
-every bit of each word written and of DOUT at each read, such as the checkerboard written over
-its inverse or zeros written over ones, draws more than 0.5 mW.
+The average power of 479.2 uW at tt in the CI run of commit 5e02a16 is for the power bench's
+data, averaged over eight cycles: four writes of words with eight of their 16 bits set (0xf00f,
+0x9669, 0x0ff0, 0xa5a5) over rows that hold the checkerboard, alternating with four reads of
+checkerboard rows that return 0xaaaa and 0x5555 in turn, with a new address in all but one
+cycle. Data that inverts every bit of each word written and of DOUT at each read, such as the
+checkerboard written over its inverse or zeros written over ones, draws more than 0.5 mW.
 
 The static noise margin in hold of the schematic cell is at least 356 mV (ff_hot, a stored 0),
 against the own 300 mV; it is 424, 455, 370 and 422 mV at tt, ss_cold, sf_hot and
