@@ -65,7 +65,8 @@ goes through the kit's OpenROAD flow (flow/). doc/datasheet.rst is the reference
 ## Results
 
 The table below is signoff's spec/table.md of the CI run on a clean clone of commit 5e02a16
-(2026-12-26, `.ci/run`, signoff/sram.toml ending SIGNOFF PASS). Every transistor figure comes
+(2026-12-26, `.ci/run`, signoff/sram.toml ending SIGNOFF PASS); the CI run of commit faa7df9
+(2026-12-27) gave the same table. Every transistor figure comes
 from the extracted
 array with its wiring and coupling capacitance, driven by the schematic netlists of the
 periphery; signoff calls this "on the schematic" because the periphery has no layout. The model
@@ -210,19 +211,19 @@ The first two need gnuplot (Debian package gnuplot-nox), which CI does not insta
 ## CI time
 
 `make test` runs the own tests, the own rule script and `signoff run` on each configuration.
-In the CI run of commit 5e02a16 on a machine of 8 cores, the whole `.ci/run` took 4,010 s
-(about 67 minutes) and 469 CPU minutes, `make test` 4,009 s, and the configurations took:
+In the CI run of commit faa7df9 on a machine of 8 cores, the whole `.ci/run` took 6,061 s
+(about 101 minutes) and 720 CPU minutes, `make test` 6,058 s, and the configurations took:
 
 | Configuration | Wall (s) | CPU (min) |
 |---|---|---|
-| signoff/array.toml | 52 | 2.5 |
-| signoff/sram.toml | 3,883 | 467 |
+| signoff/array.toml | 75 | 3.8 |
+| signoff/sram.toml | 5,879 | 714 |
 
 The six pattern runs start first, so that the shorter runs fill the cores around them, and took
-1,991 to 2,397 s each (about 3.6 CPU hours together), against 1,649 to 2,045 s in the CI run of
-commit bd1c755, because the pattern and write decks now limit their time step to 50 ps (design
-notes, write bench stopped by the simulator). The spec check took 3,304 s and the three planted
-faults 578 s. The budget of 45 minutes and 240 CPU minutes is missed, and ci_cpu_budget stands
-in signoff/pending. On a machine of 2 cores the same run would take about 4 hours, past the 120
-minutes after which a run does not land. The CPU time of one run of each bench and the attempts
-made are in the design notes (cost of a sign-off).
+3,039 to 3,570 s each (about 5.4 CPU hours together). The spec check took 4,997 s and the three
+planted faults 881 s. The CI run of commit 5e02a16, with the same decks, took 4,010 s and 469
+CPU minutes (pattern runs 1,991 to 2,397 s), so every part ran about 1.5 times as long in the
+later run. The budget of 45 minutes and 240 CPU minutes is missed, and ci_cpu_budget stands in
+signoff/pending; the run of commit faa7df9 also ended just past the 100 minutes that a run is
+kept under, inside the 120 minutes after which a run does not land. The CPU time of one run of
+each bench and the attempts made are in the design notes (cost of a sign-off).
